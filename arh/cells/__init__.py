@@ -1,0 +1,9 @@
+"""Cell generators, one module a cell, each with a `draw()` that returns an arh.layout.Cell."""
+
+import importlib
+
+NAMES = ["arh_inv_2", "arh_nand4_1"]
+
+
+def draw(name):
+    return importlib.import_module(f"arh.cells.{name[len('arh_'):]}").draw()
