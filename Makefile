@@ -1,0 +1,55 @@
+# arh library: `make` builds the views, `make check` runs the tests and sign-off
+
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+# the kit's ngspice set-up builds its model paths from PDK
+export PDK := ihp-sg13g2
+
+CELLS := arh_inv_2
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/arh_site.lef
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
+DRAWING := arh/template.py arh/layout.py arh/cells/__init__.py
+
+.PHONY: all views deps check test signoff lef-update clean
+
+all: views
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	@mkdir -p build && touch $@
+
+views: $(GDS) $(LEF) $(NETLISTS)
+
+build/gds/arh_%.gds: arh/cells/%.py $(DRAWING) | build/.deps
+	$(PYTHON) -m arh.build build/gds arh_$*
+
+build/lef/arh_site.lef: arh/lef.py arh/template.py | build/.deps
+	$(PYTHON) -m arh.lef build/gds build/lef --site-only
+
+build/lef/%.lef: build/gds/%.gds cells/%.cdl arh/lef.py
+	$(PYTHON) -m arh.lef build/gds build/lef $*
+
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl signoff/arh.toml
+	signoff extract signoff/arh.toml $*
+
+# copy rebuilt abstracts over the committed ones after a layout change
+lef-update: $(LEF)
+	cp $(LEF) lef/
+
+check: views
+	@start=$$(date +%s); $(MAKE) --no-print-directory test; \
+	echo "::: unit tests took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; \
+	echo "::: sign-off took $$(( $$(date +%s) - start )) s"
+
+test: views
+	$(PYTHON) -m pytest -q tests
+
+signoff: views
+	signoff run signoff/arh.toml
+
+clean:
+	rm -rf build

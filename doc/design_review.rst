@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan of the library was given, with its requirements, to reviewers who had no part in it, and each of them worked concrete failing cases through it. They did so by reading and by short runs: ngspice on the kit's schematic netlists, a probe cell from the band table in the kit's DRC, abstract double-height cells through the flow, a probe inverter through ``signoff run`` and a four-input NAND wired in Metal1 only. Two more cases came from a second reading of the plan (issue 3, "Cases from a second review of the plan"), listed below as I3.1 and I3.2, and every row gives the state as of issue 4 (the template, arh_inv_2 and arh_nand4_1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 25 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - With one finger per input (two for arh_inv_2) the cells miss the required 1.5 times the critical charge of their near kit cells in schematic strike runs. For example, arh_nand4_1 with one finger gave 17.7 fC against 21.2 fC at the typical corner.
+     - high
+     - The single-event study sets the finger count of each cell. It starts from two fingers per input for the _1 cells, three for arh_inv_2 and four for the _2 cells. arh_inv_2 (three fingers) and arh_nand4_1 (two per input) are drawn to these starting points.
+     - Later, with the single-event study (issue 8).
+     - fixed in plan, later issue
+   * - 2
+     - Two arh cells stacked in neighbouring rows share a ground rail. With the NMOS Activ 0.48 um from each outer edge, their output drains are 0.96 um apart, short of the 1.00 um of HR.1. HR.1e guarded only the left and right edges, so every cell alone and every side-by-side pair passed, and an x offset of about 0.28 um hides the fault in a routed block.
+     - high
+     - HR.1e applies to all four edges. The band table of the template (``arh/template.py``) starts the NMOS Activ at y = 0.50 um from both outer edges, which puts stacked drains at least 1.00 um apart.
+     - ``tests/test_template.py::test_drain_to_top_and_bottom_edge`` requires at least 0.50 um from every NMOS drain to the top and bottom edges in both cells and must fail on a copy with a drain moved 5 nm. The hardening check of stacked pairs comes with the hardening rule table (issue 5) and stands on signoff/pending until then.
+     - fixed, tested
+   * - 3
+     - A rule that a closed ring is one Activ polygon with one hole fails on every clean abutment and routed block, because the ring strips under a shared rail merge with the tap strips of the neighbour.
+     - high
+     - HR.4 is judged per cell instance on the ring Activ clipped to the cell outline (prBoundary). Every transistor must lie in a hole of what is left.
+     - Later, with the hardening rule table and its check (issue 5).
+     - fixed in plan, later issue
+   * - 4
+     - A planted HR.1 fault that moves a drain one grid step closer within a cell trips HR.1e first, so it cannot show that HR.1 itself works. The cells of the first release have one sensitive net each, apart from arh_buf_2.
+     - high
+     - A two-net test layout holds two sensitive drains exactly 1.000 um apart, clear of the edges by HR.1e, and must pass. A planted copy moves one drain 5 nm closer and must fail on HR.1 alone. arh_buf_2 gets the same fault once it is drawn.
+     - Later, with the hardening rule table and its planted faults (issue 5).
+     - fixed in plan, later issue
+   * - 5
+     - The vertical sides of the ntap ring sat 0.19 um from the cell edge. Against the N+ tap strip of the kit cells (y = 3.63 to 3.93 um), which runs out to their edge, that breaks Act.b (0.21 um).
+     - high
+     - Every Activ at VDD-rail height starts at least 0.21 um in from the left and right edges.
+     - ``tests/test_template.py::test_vdd_height_activ_off_edges``, and the abutment check of ``signoff run signoff/arh.toml`` with sg13g2_fill_1, sg13g2_fill_2, sg13g2_tiehi, sg13g2_tielo and sg13g2_inv_1 named in ``library.abuts``.
+     - fixed, tested
+   * - 6
+     - A second critical-charge search on a fixed 0 to 120 fC grid needs 430 to 670 points per node and state to agree with the bisection within 2 %, and the study then runs for hours.
+     - high
+     - The second search strikes 60 charges, spaced geometrically from 1 to 200 fC, as copies in one ngspice run and interpolates the peak output excursion to VDD/2. Each strike is simulated for 0.6 ns.
+     - Later, with the single-event study (issue 8).
+     - fixed in plan, later issue
+   * - 7
+     - Characterising every arc at every side state takes 152 decks of 49 copies over two corners. At the measured 15 to 170 s a deck, that is 19 to 62 minutes on 2 cores, far over the budget.
+     - high
+     - Side states are screened at three table points, and only the slowest is swept in full (every winner where the three points disagree). A deck holds one transition row of seven loads, and its stop time follows the transition.
+     - Later, with characterisation (issue 7). The stage times measured so far are recorded in CI stage times.
+     - fixed in plan, later issue
+   * - 8
+     - The first CI budget came to 55 of 60 minutes before the costs of cases 6 and 7 were counted, with no room left for DRC, LVS, the arcs check and the planted faults.
+     - medium
+     - The stage budgets add up to 50 minutes on 2 cores, and the measured time of each stage is recorded. A stage over its budget is made cheaper and stays in CI.
+     - Later, in issue 7. The stage times measured so far are recorded in CI stage times.
+     - fixed in plan, later issue
+   * - 9
+     - The arh map of the comparator can pick up unhardened kit buffers from port buffering, from Yosys and from the repair steps. They keep the function and route clean, so no row would notice. Kit cells place their drains 0.21 to 0.28 um from their edges, so HR.1 cannot hold beside a kit logic cell.
+     - high
+     - The arh flows set DONT_BUFFER_PORTS, list every kit cell except the tie, fill and antenna cells in DONT_USE_CELLS and use the hardened arh_buf_2 as their only buffer, because repair_design in OpenROAD stops without one. The pecmp8 bench counts every other routed instance.
+     - Later, with arh_buf_2 and the flow settings (issue 9) and with the comparator issue. The rule is written into the section "Comparator flow" of the arh library guide, and the pecmp8 rows stand on signoff/pending.
+     - open, on signoff/pending
+   * - 10
+     - The make_tracks.tcl of the ihp-sg13g2 platform has Metal1 at 0.48 um and Metal2 at 0.42 um, the reverse of the template grid, so pin access would be counted on the wrong tracks.
+     - medium
+     - MAKE_TRACKS points at our own track file, with Metal2 and Metal4 every 0.48 um in x at an offset of 0.24 um and Metal1, Metal3 and Metal5 every 0.42 um in y. In the flow probe this cut the first-pass router violations from 15 to 1.
+     - Later, with the flow (issue 9, ``flow/make_tracks.tcl``) and pin access (issue 10).
+     - fixed in plan, later issue
+   * - 11
+     - A one-finger probe drawn from the first band table failed the kit's DRC alone and beside sg13g2_fill_1, sg13g2_inv_1 and sg13g2_tiehi. The step in the ptap ring broke Act.a and pSD.a, its pSD came 0.22 um from the PMOS pSD of the kit cell (pSD.b 0.31 um), its sides at the edge came too close to kit N+ Activ (Act.b, pSD.d), and the ring contacts of two arh cells side by side came 0.14 um apart (Cnt.b 0.18 um).
+     - high
+     - The edge table of the template (``arh/template.py``) places the vertical ptap sides 0.185 to 0.485 um in from the edge. Near the edge the upper ptap side steps down to y = 1.12 to 1.42 um and joins the main side through a 0.30 um connector. The NMOS Activ starts at x = 0.795 um and the PMOS pSD at y = 2.58 um.
+     - The kit DRC and abutment checks of ``signoff run``, and ``tests/test_template.py::test_rings_closed``.
+     - fixed, tested
+   * - 12
+     - A gate contact pad centred on its gate leaves 0.095 um of Metal1 to the drain strap, against 0.18 um of M1.b.
+     - medium
+     - The pad is shifted 0.085 um toward the source (``T.PAD_SHIFT``).
+     - The kit DRC check of ``signoff run`` on arh_inv_2 and arh_nand4_1.
+     - fixed, tested
+   * - 13
+     - In a flow probe with abstract cells, timing-driven global placement removed the four buffers that the netlist placed on purpose, and with every buffer set dont_use the flow stopped with RSZ-0022. The platform also ignores ADDITIONAL_LIBS and reads only its typical-corner list.
+     - medium
+     - arh_buf_2 stays the one allowed buffer, and intended buffers are set dont_touch before global placement. Our Liberty goes into ADDITIONAL_TYP_LIBS, and the slow corner is timed in OpenSTA after routing.
+     - Later, with the flow (issue 9).
+     - fixed in plan, later issue
+   * - 14
+     - A probe inverter without its upper VSS rail, and a LEF written from it, passed the sign-off LEF check, which only asks for one full-width power rail and one full-width ground rail. DRC and LVS caught the layout, but a LEF with a misplaced rail would still route.
+     - medium
+     - The template test holds every cell and its LEF to the rails of the template (VSS centred on y = 0 and 7.56 um, VDD on 3.78 um, 0.44 um wide, full width).
+     - ``tests/test_template.py::test_rails_in_gds`` and ``test_rails_in_lef``, each also run on a copy with the upper VSS rail moved one grid step, which must fail.
+     - fixed, tested
+   * - 15
+     - Characterisation of the probe stopped with "Timestep too small" at a ramp corner, with a largest step of 2 ps and reltol 1e-4.
+     - medium
+     - The largest step is 5 ps, which moves the smallest delays by less than 1 ps.
+     - Later, with characterisation (issue 7). The stage times measured so far are recorded in CI stage times.
+     - fixed in plan, later issue
+   * - 16
+     - In the Metal1-only NAND4 probe the output pin bar fell at x = 3.36 um, halfway between two Metal2 tracks, and had no on-grid via point. Long Metal1 beside the 0.44 um rails also came 0.18 um from them, against 0.22 um of M1.e.
+     - medium
+     - Every pin bar, the output's included, is centred on a Metal2 track (x = 0.24 + 0.48 k um), with a jog where needed. Metal1 that runs beside a rail for more than 1 um keeps 0.22 um from it.
+     - ``tests/test_template.py::test_pin_bars_on_tracks``, which must fail on a copy moved 5 nm, and the kit DRC check (M1.e).
+     - fixed, tested
+   * - I3.1
+     - Stacked arh cells with their output drains 0.96 um apart. This is the failure of case 2.
+     - high
+     - As for case 2.
+     - As for case 2.
+     - fixed, tested
+   * - I3.2
+     - Unhardened kit buffers in the arh map of the comparator. This is the failure of case 9.
+     - high
+     - As for case 9.
+     - As for case 9.
+     - open, on signoff/pending

@@ -1,0 +1,142 @@
+"""The template on the generated cells, and on copies broken by one grid step (5 nm)."""
+
+import re
+
+import klayout.db as db
+import pytest
+
+from arh import cells
+from arh import template as T
+from tests import template_checks as checks
+
+STEP = 5
+
+
+def gds(name):
+    return checks.ROOT / "build" / "gds" / f"{name}.gds"
+
+
+def lef(name):
+    return checks.ROOT / "build" / "lef" / f"{name}.lef"
+
+
+@pytest.fixture(params=cells.NAMES)
+def cell(request):
+    return checks.Shapes.read(gds(request.param), request.param)
+
+
+def moved(shapes, layer_name, select, dx=0, dy=0):
+    """Move the merged pieces of a layer that `select` picks by (dx, dy)."""
+    region = shapes.region(layer_name).merged()
+    kept, shifted = db.Region(), db.Region()
+    for piece in region.each():
+        (shifted if select(piece.bbox()) else kept).insert(piece)
+    assert not shifted.is_empty(), f"nothing of {layer_name} to move in {shapes.name}"
+    shapes.replace(layer_name, kept + shifted.moved(dx, dy))
+    return shapes
+
+
+def test_pin_bars_on_tracks(cell):
+    assert checks.pin_bar_errors(cell) == []
+
+
+def test_pin_bar_off_track_fails(cell):
+    moved(cell, "Metal1.pin", lambda box: box.height() > box.width(), dx=STEP)
+    assert checks.pin_bar_errors(cell)
+
+
+def test_drain_to_top_and_bottom_edge(cell):
+    assert checks.edge_errors(cell) == []
+
+
+@pytest.mark.parametrize("toward", ["bottom", "top"])
+def test_drain_one_step_toward_edge_fails(cell, toward):
+    if toward == "bottom":
+        low = lambda box: box.bottom < T.AXIS and box.top < T.NWELL_Y
+        select, dy = low, -STEP
+    else:
+        select, dy = (lambda box: box.bottom > T.mirror_y(T.NWELL_Y)), STEP
+    nmos = checks.nmos_activ(cell)
+    picked = db.Region([piece for piece in nmos.each_merged() if select(piece.bbox())])
+    activ = cell.region("Activ.drawing")
+    cell.replace("Activ.drawing", (activ - picked) + picked.moved(0, dy))
+    assert checks.edge_errors(cell)
+
+
+def test_rings_closed(cell):
+    assert checks.ring_errors(cell) == []
+
+
+@pytest.mark.parametrize("ring", ["ptap_side", "ptap_upper", "ntap_side"])
+def test_ring_cut_one_step_fails(cell, ring):
+    boundary = cell.boundary()
+    if ring == "ptap_side":
+        cut = db.Box(boundary.left, 600, boundary.left + 1000, 600 + STEP)
+    elif ring == "ptap_upper":
+        x = boundary.center().x
+        cut = db.Box(x, T.PTAP_UP[0] - 100, x + STEP, T.PTAP_UP[1] + 100)
+    else:
+        cut = db.Box(boundary.left, T.AXIS + 600, boundary.left + 700, T.AXIS + 600 + STEP)
+    cell.replace("Activ.drawing", cell.region("Activ.drawing") - db.Region(cut))
+    assert checks.ring_errors(cell)
+
+
+def test_vdd_height_activ_off_edges(cell):
+    assert checks.vdd_height_errors(cell) == []
+
+
+def test_vdd_height_activ_one_step_out_fails(cell):
+    edge = T.NTAP_SIDE[0]
+    moved(cell, "Activ.drawing", lambda box: box.left == edge, dx=-(edge - T.RULE["Act_b"]) - STEP)
+    assert checks.vdd_height_errors(cell)
+
+
+def test_rails_in_gds(cell):
+    assert checks.gds_rail_errors(cell) == []
+
+
+@pytest.mark.parametrize("dy", [STEP, -STEP])
+def test_upper_rail_moved_fails_in_gds(cell, dy):
+    width = cell.boundary().width()
+    rail = db.Region(db.Box(0, T.CELL_HEIGHT - T.RAIL_WIDTH // 2, width, T.CELL_HEIGHT + T.RAIL_WIDTH // 2))
+    metal = cell.region("Metal1.drawing")
+    cell.replace("Metal1.drawing", (metal - rail) + rail.moved(0, dy))
+    assert checks.gds_rail_errors(cell)
+
+
+@pytest.mark.parametrize("name", cells.NAMES)
+def test_rails_in_lef(name):
+    assert checks.lef_rail_errors(lef(name)) == []
+
+
+@pytest.mark.parametrize("name", cells.NAMES)
+def test_upper_rail_moved_fails_in_lef(name, tmp_path):
+    text = lef(name).read_text()
+    pattern = re.compile(r"RECT (\S+) 7\.34 (\S+) 7\.78 ;")
+    assert pattern.search(text), f"{name}: no rectangle of the upper VSS rail"
+    broken = tmp_path / f"{name}.lef"
+    broken.write_text(pattern.sub(r"RECT \1 7.345 \2 7.785 ;", text))
+    assert checks.lef_rail_errors(broken)
+
+
+def test_lef_without_pins_fails(tmp_path):
+    broken = tmp_path / "empty.lef"
+    broken.write_text("MACRO x\n  SIZE 1 BY 7.56 ;\nEND x\n")
+    with pytest.raises(ValueError):
+        checks.lef_rail_errors(broken)
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        checks.Shapes.read(tmp_path / "missing.gds")
+
+
+def test_layout_without_boundary_fails(tmp_path):
+    layout = db.Layout()
+    top = layout.create_cell("bare")
+    top.shapes(layout.layer(*T.LAYER["Activ.drawing"])).insert(db.Box(0, 0, 1000, 1000))
+    path = tmp_path / "bare.gds"
+    layout.write(str(path))
+    with pytest.raises(ValueError):
+        checks.edge_errors(checks.Shapes.read(path))
+

@@ -1,0 +1,41 @@
+# arh library guide
+
+arh is a library of radiation-hardened static CMOS cells for the IHP SG13G2 kit. Every cell is two kit rows tall and carries its own guard rings, and it sits in the same rows as sg13g2_stdcell, so a block can place arh cells beside the kit's tie and fill cells. This first stage holds the cell template and two cells.
+
+## Double-height template
+
+A cell spans two 3.78 um kit rows, 7.56 um in all, and is a whole number of 0.48 um sites (arh_dh) wide. VSS runs on both outer rails and VDD on the shared middle rail, so the lower half looks like an upright kit row and the upper half like a flipped one. The cell is drawn symmetric about the VDD rail.
+
+| item | value |
+|---|---|
+| site | arh_dh, CLASS CORE, 0.48 by 7.56 um |
+| VSS rails | Metal1, centred on y = 0 and y = 7.56 um, 0.44 um wide, full cell width |
+| VDD rail | Metal1, centred on y = 3.78 um, 0.44 um wide, full cell width |
+| pin bars | vertical Metal1, centred on a Metal2 track (x = 0.24 + 0.48 k um) |
+| NMOS Activ | at least 0.50 um from the top and bottom cell edges |
+| Activ at VDD-rail height | at least 0.21 um from the left and right cell edges |
+
+Each half has an NMOS band next to its VSS rail, inside a closed ptap ring. The PMOS band straddles the VDD rail and is shared by both halves, inside one closed ntap ring. The NMOS network is therefore drawn twice, once in each band, and the PMOS network once. A finger gives 1.00 um of NMOS (two 0.50 um devices in parallel) and 1.64 um of PMOS.
+
+Poly must not cross a ring, because poly over ring Activ forms a transistor. An input therefore climbs from the lower NMOS poly through a contact and a Metal1 jumper across the ring sides to the PMOS poly, which runs straight under the VDD rail, and then down a second jumper to the upper NMOS band. The output crosses the middle in the PMOS drain diffusion, which is contacted below and above the rail. An input pin is its pair of jumpers and the output pin its pair of drain straps.
+
+Pins are vertical Metal1 bars, each centred on a Metal2 track, so a Via1 drops straight onto the pin. No cell uses Metal2, and every Metal2 track over a cell stays free for the router.
+
+The NMOS Activ keeps 0.50 um from the outer edges to hold stacked cells, which share a VSS rail, to the 1.00 um drain spacing of HR.1. The rings keep off the left and right edges so that a cell abuts sg13g2_fill_1, sg13g2_fill_2, sg13g2_tiehi, sg13g2_tielo and sg13g2_inv_1 cleanly in the kit's DRC. Every band and edge coordinate is derived from the kit's rule values in arh/template.py, and a cell generator never types one.
+
+## Cells
+
+| cell | function | fingers | near kit cell |
+|---|---|---|---|
+| arh_inv_2 | Y = !A | 3 | sg13g2_inv_2 |
+| arh_nand4_1 | Y = !(A & B & C & D) | 2 per input | sg13g2_nand4_1 |
+
+The finger counts are starting points. The single-event study on the extracted netlists will set the final counts, and a cell grows in width, not in height. Pin names follow the kit (A, B, C, D, Y, VDD, VSS). Each cell has a hand-written CDL netlist in cells/ and a layout generator in arh/cells/.
+
+## Comparator flow
+
+The demonstrator block, pecmp8, is an 8-bit comparator after Huang and Wang, "High-Performance and Power-Efficient CMOS Comparators" (IEEE JSSC, February 2003, Section IV). It is mapped once onto arh cells and once onto sg13g2_stdcell alone.
+
+The arh map of the comparator must contain only arh cells and the kit's tie, fill and antenna cells. Kit logic cells have no guard rings and no critical-charge margin, and buffers added by the flow keep the function and route clean, so nothing else would show them. The flow for the arh map therefore sets DONT_BUFFER_PORTS = 1, lists every other kit cell in DONT_USE_CELLS and uses arh_buf_2 as its only buffer. OpenROAD needs one buffer, because repair_design stops without one. The pecmp8 bench counts every other routed instance in the figure pecmp8.foreign_cells, which must be 0.
+
+This flow is not built yet, and the pecmp8 rows stand on the pending list of sign-off until it is.
