@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 # the kit's ngspice set-up builds its model paths from PDK
 export PDK := ihp-sg13g2
 
-CELLS := arh_inv_2
+CELLS := arh_inv_2 arh_nand4_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/arh_site.lef
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
@@ -40,10 +40,10 @@ lef-update: $(LEF)
 	cp $(LEF) lef/
 
 check: views
-	@start=$$(date +%s); $(MAKE) --no-print-directory test; \
-	echo "::: unit tests took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; \
-	echo "::: sign-off took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory test; status=$$?; \
+	echo "::: unit tests took $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
+	echo "::: sign-off took $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: views
 	$(PYTHON) -m pytest -q tests

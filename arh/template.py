@@ -126,3 +126,20 @@ def on_track(x):
 
 def mirror_y(y):
     return 2 * AXIS - y
+
+
+# derived values for the four-input cells
+
+# The output drain contact sits high in the NMOS Activ so that a Metal1 link
+# can pass under it; the link runs at M1.b from the VSS rail only under that
+# contact, for no more than M1.e's parallel run, and at M1.e from the rail elsewhere.
+NCONT_HIGH = (NMOS[1] - ACT_ENC - CONT, NMOS[1] - ACT_ENC)
+LINK_LOW = (RAIL_WIDTH // 2 + M1_SPACE, RAIL_WIDTH // 2 + M1_SPACE + M1_WIDTH)
+LINK = (RAIL_WIDTH // 2 + M1_RAIL_SPACE, RAIL_WIDTH // 2 + M1_RAIL_SPACE + M1_WIDTH)
+RAIL_RUN = RULE["M1_e_cr"]
+
+# poly island in the field gap between the ptap and ntap rings
+ISLAND = ((PTAP_UP[1] + NTAP_LOW[0] - PAD) // 2, (PTAP_UP[1] + NTAP_LOW[0] + PAD) // 2)
+
+# output bus over the PMOS drains, clear of the PMOS gate contacts below
+BUS = (PCONT[1] + M1_END + M1_SPACE, PCONT[1] + M1_END + M1_SPACE + M1_WIDTH)

@@ -2,7 +2,7 @@
 
 import importlib
 
-NAMES = ["arh_inv_2"]
+NAMES = ["arh_inv_2", "arh_nand4_1"]
 
 
 def draw(name):
