@@ -23,7 +23,7 @@ The plan of the library was given, with its requirements, to reviewers who had n
      - Two arh cells stacked in neighbouring rows share a ground rail. With the NMOS Activ 0.48 um from each outer edge, their output drains are 0.96 um apart, short of the 1.00 um of HR.1. HR.1e guarded only the left and right edges, so every cell alone and every side-by-side pair passed, and an x offset of about 0.28 um hides the fault in a routed block.
      - high
      - HR.1e applies to all four edges. The band table of the template (``arh/template.py``) starts the NMOS Activ at y = 0.50 um from both outer edges, which puts stacked drains at least 1.00 um apart.
-     - ``tests/test_template.py::test_drain_to_top_and_bottom_edge`` requires at least 0.50 um from every NMOS drain to the top and bottom edges in both cells and must fail on a copy with a drain moved 5 nm. The hardening check of stacked pairs comes with the hardening rule table (issue 5) and stands on signoff/pending until then.
+     - ``tests/test_template.py::test_drain_to_top_and_bottom_edge`` requires at least 0.50 um from every NMOS drain to the top and bottom edges in both cells and must fail on a copy with a drain moved 5 nm. ``test_stacked_drains_one_micron_apart`` stacks every pair of cells on a shared VSS rail and measures 1.000 um between their NMOS Activ, which equals the hand value of twice HR.1e, and 0.995 um with the upper cell 5 nm lower. The hardening check of stacked pairs comes with the hardening rule table (issue 5) and stands on signoff/pending until then.
      - fixed, tested
    * - 3
      - A rule that a closed ring is one Activ polygon with one hole fails on every clean abutment and routed block, because the ring strips under a shared rail merge with the tap strips of the neighbour.

@@ -140,3 +140,54 @@ def test_layout_without_boundary_fails(tmp_path):
     with pytest.raises(ValueError):
         checks.edge_errors(checks.Shapes.read(path))
 
+
+
+def stacked_gap(lower, upper, shift=0):
+    """Least distance between the NMOS Activ of two cells stacked on a shared VSS rail,
+    the upper one `shift` nm lower than abutment."""
+    below = checks.nmos_activ(lower)
+    above = checks.nmos_activ(upper).moved(0, T.CELL_HEIGHT - shift)
+    return below.separation_check(above, 2 * T.HR1E + 1000)
+
+
+def least_gap(lower, upper, shift=0):
+    pairs = stacked_gap(lower, upper, shift)
+    if pairs.is_empty():
+        raise AssertionError("no NMOS Activ within reach across the shared rail")
+    return min(pair.distance() for pair in pairs.each())
+
+
+@pytest.mark.parametrize("lower", cells.NAMES)
+@pytest.mark.parametrize("upper", cells.NAMES)
+def test_stacked_drains_one_micron_apart(lower, upper):
+    # hand calculation: each cell keeps its NMOS Activ HR.1e (0.50 um) from the shared edge
+    below = checks.Shapes.read(gds(lower), lower)
+    above = checks.Shapes.read(gds(upper), upper)
+    assert least_gap(below, above) == 2 * T.HR1E == 1000
+
+
+def test_stacked_drains_one_step_closer_fail():
+    name = cells.NAMES[0]
+    shapes = checks.Shapes.read(gds(name), name)
+    assert least_gap(shapes, shapes, shift=STEP) == 1000 - STEP
+
+
+def synthetic(tmp_path, name, boxes):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    activ = top.shapes(layout.layer(*T.LAYER["Activ.drawing"]))
+    for box in boxes:
+        activ.insert(box)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return checks.Shapes.read(path, name)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_gap_picks_the_closer_drain_in_either_order(tmp_path, order):
+    near = db.Box(1000, 6600, 1500, 7100)
+    far = db.Box(3000, 6500, 3500, 7060)
+    lower = synthetic(tmp_path, "lower", [near, far][::order])
+    upper = synthetic(tmp_path, "upper", [db.Box(1000, 500, 3500, 1000)])
+    assert least_gap(lower, upper) == 960

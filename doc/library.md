@@ -4,7 +4,7 @@ arh is a library of radiation-hardened static CMOS cells for the IHP SG13G2 kit.
 
 ## Double-height template
 
-A cell spans two 3.78 um kit rows, 7.56 um in all, and is a whole number of 0.48 um sites (arh_dh) wide. VSS runs on both outer rails and VDD on the shared middle rail, so the lower half looks like an upright kit row and the upper half like a flipped one. The cell is drawn symmetric about the VDD rail.
+A cell spans two 3.78 um kit rows, 7.56 um in all, and is a whole number of 0.48 um sites (arh_dh) wide. VSS runs on both outer rails and VDD on the shared middle rail, so the lower half looks like an upright kit row and the upper half like a flipped one. A cell is drawn symmetric about the VDD rail wherever its wiring allows, and arh_nand4_1 is the one exception so far (see below).
 
 | item | value |
 |---|---|
@@ -25,12 +25,14 @@ The NMOS Activ keeps 0.50 um from the outer edges to hold stacked cells, which s
 
 ## Cells
 
-| cell | function | fingers | near kit cell |
-|---|---|---|---|
-| arh_inv_2 | Y = !A | 3 | sg13g2_inv_2 |
-| arh_nand4_1 | Y = !(A & B & C & D) | 2 per input | sg13g2_nand4_1 |
+| cell | function | fingers | size (um) | near kit cell | kit size (um) | area ratio |
+|---|---|---|---|---|---|---|
+| arh_inv_2 | Y = !A | 3 | 3.84 by 7.56 | sg13g2_inv_2 | 1.92 by 3.78 | 4.00 |
+| arh_nand4_1 | Y = !(A & B & C & D) | 2 per input | 6.24 by 7.56 | sg13g2_nand4_1 | 2.88 by 3.78 | 4.33 |
 
-The finger counts are starting points. The single-event study on the extracted netlists will set the final counts, and a cell grows in width, not in height. Pin names follow the kit (A, B, C, D, Y, VDD, VSS). Each cell has a hand-written CDL netlist in cells/ and a layout generator in arh/cells/.
+The sizes are those of the LEF abstracts in lef/ and of the kit's LEF. The finger counts are starting points. The single-event study on the extracted netlists will set the final counts, and a cell grows in width, not in height. Pin names follow the kit (A, B, C, D, Y, VDD, VSS). Each cell has a hand-written CDL netlist in cells/ and a layout generator in arh/cells/.
+
+In arh_nand4_1 each NMOS band holds two series stacks that share the output drain (VSS D C B A Y A B C D VSS), and the PMOS band holds the eight PMOS (D C B A A B C D) with their sources contacted under the VDD rail, so that a Metal1 bus below the rail can join the drains. Every input has one gate in each stack, so its two stacks must be joined across the output strap. Within one half only three joins fit: a poly bar in the NMOS pad row (A), a Metal1 link under the NMOS Activ (B) and the poly island in the field gap between the rings (C). We therefore contact the island to the C jumpers in the lower half and to the D jumpers in the upper half. Each input still reaches all of its gates, because the PMOS gates are shared by both halves, but the cell differs from its mirror image in those four island contacts. The sign-off abutment check never flips a double-height cell about X, so tests/test_abutment_flipped.py runs the kit's DRC on every cell flipped about X, beside the kit's fill, tie and inverter cells and beside every arh cell.
 
 ## Comparator flow
 
