@@ -68,22 +68,26 @@ class Cell:
 
     def ptap_ring(self):
         width = self.width
-        ring = [
-            (0, T.PTAP_LOW[0], width, T.PTAP_LOW[1]),
+        enclosure = T.RULE["pSD_c1"]
+
+        # lower side under the rail, full width like the kit's tap strip
+        self.box("Activ.drawing", 0, T.PTAP_LOW[0], width, T.PTAP_LOW[1])
+        self.box("pSD.drawing", -enclosure, T.PTAP_LOW[0] - enclosure,
+                 width + enclosure, T.PTAP_LOW[1] + enclosure)
+
+        # upper side, between the two connectors
+        self.box("Activ.drawing", T.CONNECTOR_X[0], T.PTAP_UP[0], width - T.CONNECTOR_X[0], T.PTAP_UP[1])
+        self.box("pSD.drawing", T.CONNECTOR_X[0] - enclosure, T.PTAP_UP[0] - enclosure,
+                 width - T.CONNECTOR_X[0] + enclosure, T.PTAP_UP[1] + enclosure)
+
+        # vertical sides, the step near each edge and the connectors up to the upper side
+        for x0, y0, x1, y1 in [
             (T.PTAP_SIDE[0], T.PTAP_LOW[0], T.PTAP_SIDE[1], T.STEP_Y[1]),
             (T.PTAP_SIDE[0], T.STEP_Y[0], T.STEP_X1, T.STEP_Y[1]),
             (T.CONNECTOR_X[0], T.CONNECTOR_Y[0], T.CONNECTOR_X[1], T.CONNECTOR_Y[1]),
-        ]
-        self.box("Activ.drawing", T.CONNECTOR_X[0], T.PTAP_UP[0], width - T.CONNECTOR_X[0], T.PTAP_UP[1])
-        enclosure = T.RULE["pSD_c1"]
-        self.box("pSD.drawing", -enclosure, T.PTAP_LOW[0] - enclosure,
-                 width + enclosure, T.PTAP_LOW[1] + enclosure)
-        self.box("pSD.drawing", T.CONNECTOR_X[0] - enclosure, T.PTAP_UP[0] - enclosure,
-                 width - T.CONNECTOR_X[0] + enclosure, T.PTAP_UP[1] + enclosure)
-        for x0, y0, x1, y1 in ring[1:]:
+        ]:
             self.both_sides("Activ.drawing", x0, y0, x1, y1)
             self.both_sides("pSD.drawing", x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure)
-        self.box("Activ.drawing", *ring[0])
 
         # contacts under the rail, on the site centres
         for index in range(width // T.SITE_WIDTH):
@@ -197,13 +201,10 @@ class Cell:
             top.shapes(layer).insert(region)
         text_layer = layout.layer(*T.LAYER["Metal1.text"])
         for name, x, y in self.pins:
-            for ty in sorted({y, 2 * T.AXIS - y}):
-                # the VDD rail mirrors onto itself: label it once, on the axis
-                if name == "VDD":
-                    ty = T.AXIS
-                top.shapes(text_layer).insert(db.Text(name, db.Trans(x, ty)))
-                if name == "VDD":
-                    break
+            # the VDD rail mirrors onto itself, so it gets one label on the axis
+            heights = {T.AXIS} if name == "VDD" else {y, T.mirror_y(y)}
+            for height in sorted(heights):
+                top.shapes(text_layer).insert(db.Text(name, db.Trans(x, height)))
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         layout.write(str(path))

@@ -1,7 +1,8 @@
 """Double-height cell template for IHP SG13G2: rule values, bands and edge offsets.
 
 All lengths are integer nanometres (the kit's database unit). The lower half of a
-cell is described here; the upper half is its mirror image about the VDD rail.
+cell is described here. The upper half is its mirror image about the VDD rail, except
+for contacts on field poly that a cell may draw in one half only (arh_nand4_1 does).
 """
 
 import json

@@ -121,3 +121,50 @@ The plan of the library was given, with its requirements, to reviewers who had n
      - As for case 9.
      - As for case 9.
      - open, on signoff/pending
+
+arh_nand4_1 not symmetric about the VDD rail
+--------------------------------------------
+
+The plan draws every cell symmetric about the VDD rail. A two-finger NAND4 wired in Metal1 only cannot be, because within one mirrored half only three inputs can have their two NMOS stacks joined across the output strap (a poly bar in the NMOS pad row, a Metal1 link under the NMOS Activ and the one poly island in the field gap). arh_nand4_1 therefore contacts the island to the C jumpers in the lower half and to the D jumpers in the upper half. That change was given, with the plan, to a reviewer who had no part in it. The reviewer compared each layer of the cell with its mirror, ran the kit's DRC on the cell and on a planted flip-only fault, extracted the cell placed upright and flipped with LayoutToNetlist and with ``signoff extract`` (also with one island contact removed), and ran ngspice on the extracted netlist with a resistor chain for the longest poly path of input D. The hardening check, the single-event study, characterisation, pin access and the routed blocks were reasoned about only, because they are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - Nothing keeps the asymmetry of a later cell away from the cell edges. Today the only difference from the mirror image is eight contact squares on field poly, at least 1.12 um from every edge, so no kit rule can see it from a neighbour.
+     - low
+     - A template test allows a cell to differ from its mirror only in Cont on field poly, off Activ and at least 1.0 um inside the outline. A cell that breaks it needs a flipped abutment case of its own before it is added.
+     - ``tests/test_template.py::test_mirror_differences_confined`` on every cell, and ``test_unmirrored_shape_fails`` with a Metal1 stub at the edge and a contact 0.5 um from it, both of which must fail.
+   * - A2
+     - The flipped abutment case first laid every cell beside the kit's stacks as well. A kit stack is itself symmetric about the VDD rail, so those placements are mirror images of what the sign-off abutment check already lays, and the case grew with the square of the cell count (41 s with two cells, 115 s measured with twelve).
+     - medium
+     - The case lays arh cells only. Every cell flipped about X stands beside every cell in all four orientations, and a second row with each flip undone stacks flipped on upright cells at the same x.
+     - ``tests/test_abutment_flipped.py::test_flipped_cells_abut_clean`` in the kit's DRC. Its time is recorded in CI stage times.
+   * - A3
+     - The first planted fault of that case pushed arh_inv_2 into a kit cell, which the upright sign-off check also catches, so it did not show that flips are covered.
+     - low
+     - The fault is a copy of a cell with Metal1 at its lower-right edge and, in the upper half, 0.05 um inside its left edge. Only the flip brings the two together.
+     - ``tests/test_abutment_flipped.py::test_flip_only_fault_fails`` must report M1.b.
+   * - A4
+     - The hardening check of issue 5 might lay pairs in R0 and MY only and so never flip arh_nand4_1 about X. Flipped, only the owner of the two islands changes (C and D swap). Every diffusion piece keeps its net, so HR.1 to HR.5 give the same result.
+     - low
+     - The pair generator of the hardening check lays all four orientations.
+     - Later, with the hardening check (issue 5).
+   * - A5
+     - The two stacks of input D in the lower band are joined only through the PMOS gates and the upper island, about 371 ohm of poly and contacts. The extraction gives poly no resistance, so characterisation and the arcs check cannot see it. The ngspice run moved the D to Y delay by at most 0.84 ps (3.1 % at the fastest table point).
+     - low
+     - None needed, because the error is under 1 ps and inside the 5 % of the arcs check. The datasheet will say that gate poly resistance is not extracted.
+     - Later, with characterisation (issue 7) and the datasheets.
+   * - A6
+     - The plan still says that every cell is drawn symmetric about the VDD rail and gives the NAND4 probe's 14 sites and 4.67 times the area of sg13g2_nand4_1. The drawn cell is 13 sites (6.24 um) and 4.33 times.
+     - low
+     - The library guide and arh/template.py state the exception and the drawn size. The shared plan is not ours to edit.
+     - Text only.
+
+The reviewer found no failure in the single-event study (the extracted netlist is the same in both bands with the inner nodes swapped), the LEF (every pin equals its mirror, so SYMMETRY X Y is exact), pin access in flipped rows (7.56 um is 18 pitches of the 0.42 um grid), routing and LVS of blocks whose rows alternate R0 and MX, LVS of the cell (one missing island contact opens the input and ``signoff extract`` names the port), and the template and stacked-drain tests.

@@ -147,6 +147,31 @@ def vdd_height_errors(shapes):
     return errors
 
 
+def mirror_errors(shapes, halo=1000):
+    """Differences between a cell and its mirror about the VDD rail: only Cont on field poly,
+    off Activ and at least `halo` nm inside the outline, is allowed."""
+    errors = []
+    inner = db.Region(shapes.boundary().enlarged(-halo, -halo))
+    flip = db.Trans(db.Trans.M0, 0, 2 * T.AXIS)
+    texts = shapes.index("Metal1.text")
+    for index in shapes.layout.layer_indexes():
+        if index == texts:
+            continue
+        info = shapes.layout.get_info(index)
+        region = db.Region(list(db.Region(shapes.cell.begin_shapes_rec(index)).each())).merged()
+        odd = region ^ region.transformed(flip)
+        if odd.is_empty():
+            continue
+        if (info.layer, info.datatype) != T.LAYER["Cont.drawing"]:
+            names = [name for name, pair in T.LAYER.items() if pair == (info.layer, info.datatype)]
+            errors.append(f"{shapes.name}: {names[0] if names else info} differs from its mirror at {odd.bbox()}")
+        elif not (odd - inner).is_empty():
+            errors.append(f"{shapes.name}: Cont differs from its mirror within {halo} nm of the outline at {(odd - inner).bbox()}")
+        elif not (odd & shapes.region("Activ.drawing")).is_empty() or not (odd - shapes.region("GatPoly.drawing")).is_empty():
+            errors.append(f"{shapes.name}: Cont that differs from its mirror is not on field poly at {odd.bbox()}")
+    return errors
+
+
 def expected_rails(width):
     half = T.RAIL_WIDTH // 2
     return {net: [db.Box(0, y - half, width, y + half) for y in ys] for net, ys in RAILS.items()}

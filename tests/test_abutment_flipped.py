@@ -1,10 +1,10 @@
-"""Abutment of our cells flipped about X, which the sign-off abutment check never does.
+"""Abutment of arh cells flipped about X, which the sign-off abutment check never lays.
 
-arh_nand4_1 is not symmetric about the VDD rail (its field-gap island is contacted at other
-jumpers in the upper half), so its flipped placements get their own case in the kit's DRC.
+arh_nand4_1 differs from its mirror about the VDD rail in its field-gap island contacts, so
+flipped arh neighbours get their own case in the kit's DRC. A kit stack beside a flipped cell
+needs none, because the stack itself is symmetric about the VDD rail.
 """
 
-import os
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -17,11 +17,6 @@ from arh import cells
 from arh import template as T
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = ["sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_1"]
-
-
-def kit_gds():
-    return T.kit_root() / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
 
 
 def drc_script():
@@ -55,69 +50,71 @@ def run_drc(gds, top, run_dir):
     return violations(reports[0])
 
 
-def load(layout, path):
-    """Read a GDS into layout and return its cells by name."""
-    layout.read(str(path))
-    return {cell.name: cell for cell in layout.each_cell()}
+ORIENTATIONS = ["R0", "MY", "MX", "R180"]
 
 
-def place(top, cell, trans):
-    top.insert(db.CellInstArray(cell.cell_index(), trans))
+def placement(name, x, y, width):
+    """Lower-left corner at (x, y) for R0, mirrored about Y (MY), flipped about X (MX) or both."""
+    return {
+        "R0": db.Trans(x, y),
+        "MY": db.Trans(db.Trans.M90, x + width, y),
+        "MX": db.Trans(db.Trans.M0, x, y + T.CELL_HEIGHT),
+        "R180": db.Trans(db.Trans.R180, x + width, y + T.CELL_HEIGHT),
+    }[name]
 
 
-def kit_stack(top, cell, x):
-    """A kit cell two rows high, the upper one mirrored, from x; returns its width."""
-    width = cell.bbox_per_layer(cell.layout().layer(*T.LAYER["prBoundary.boundary"])).width()
-    place(top, cell, db.Trans(x, 0))
-    place(top, cell, db.Trans(db.Trans.M0, x, T.CELL_HEIGHT))
-    return width
+def read_cells(layout, names):
+    found = {}
+    for name in names:
+        layout.read(str(ROOT / "build" / "gds" / f"{name}.gds"))
+        found[name] = layout.cell(name)
+    return found
 
 
-def arh_cell(top, cell, x, y, flipped, mirrored=False):
-    """An arh cell with its lower edge at y, flipped about X and/or mirrored about Y; returns its width."""
-    width = cell.bbox_per_layer(cell.layout().layer(*T.LAYER["prBoundary.boundary"])).width()
-    if flipped and mirrored:
-        trans = db.Trans(db.Trans.R180, x + width, y + T.CELL_HEIGHT)
-    elif flipped:
-        trans = db.Trans(db.Trans.M0, x, y + T.CELL_HEIGHT)
-    elif mirrored:
-        trans = db.Trans(db.Trans.M90, x + width, y)
-    else:
-        trans = db.Trans(x, y)
-    place(top, cell, trans)
-    return width
+def width_of(cell):
+    return cell.bbox_per_layer(cell.layout().layer(*T.LAYER["prBoundary.boundary"])).width()
 
 
-def build_case(path, names, shift=0):
-    """Every arh cell flipped about X between kit stacks, and in a second row over the first,
-    flipped and upright, beside each other. `shift` pushes the first flipped cell into its left
-    neighbour, for the case that must fail."""
+def build_case(path, names):
+    """Every arh cell flipped about X beside every arh cell in every orientation, and a second
+    row on the first with each flip undone, so that stacked cells meet flipped and upright."""
     layout = db.Layout()
     layout.dbu = 0.001
-    kit = load(layout, kit_gds())
-    ours = {}
-    for name in names:
-        ours.update(load(layout, ROOT / "build" / "gds" / f"{name}.gds"))
+    ours = read_cells(layout, names)
     top = layout.create_cell("abut_flipped")
+    undo = {"R0": "MX", "MX": "R0", "MY": "R180", "R180": "MY"}
 
-    x = 0
-    for index, name in enumerate(names):
-        for kit_name in KIT_CELLS:
-            x += kit_stack(top, kit[kit_name], x)
-            offset = -shift if index == 0 and kit_name == KIT_CELLS[0] else 0
-            x += arh_cell(top, ours[name], x + offset, 0, flipped=True)
-            x += kit_stack(top, kit[kit_name], x)
-            x += arh_cell(top, ours[name], x, 0, flipped=True, mirrored=True)
-    x += kit_stack(top, kit[KIT_CELLS[0]], x)
-
-    # second row on the first: flipped cells beside every arh cell in every orientation
-    x = 0
+    row = []
     for name in names:
         for other in names:
-            for flipped in (True, False):
-                for mirrored in (False, True):
-                    x += arh_cell(top, ours[name], x, T.CELL_HEIGHT, flipped=True)
-                    x += arh_cell(top, ours[other], x, T.CELL_HEIGHT, flipped=flipped, mirrored=mirrored)
+            for flipped in ("MX", "R180"):
+                for orientation in ORIENTATIONS:
+                    row += [(name, flipped), (other, orientation)]
+    x = 0
+    for name, orientation in row:
+        width = width_of(ours[name])
+        top.insert(db.CellInstArray(ours[name].cell_index(), placement(orientation, x, 0, width)))
+        top.insert(db.CellInstArray(ours[name].cell_index(),
+                                    placement(undo[orientation], x, T.CELL_HEIGHT, width)))
+        x += width
+    layout.write(str(path))
+    return top.name
+
+
+def build_flip_fault(path, name):
+    """A copy of one cell with Metal1 at its lower-right edge and, mirrored into the upper half,
+    0.05 um inside its left edge, placed upright beside itself flipped about X. Only the flip
+    brings the two stubs together."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = read_cells(layout, [name])[name]
+    width = width_of(cell)
+    metal = cell.shapes(layout.layer(*T.LAYER["Metal1.drawing"]))
+    metal.insert(db.Box(width - 160, 1500, width, 2100))
+    metal.insert(db.Box(50, T.mirror_y(2100), 210, T.mirror_y(1500)))
+    top = layout.create_cell("abut_flip_fault")
+    top.insert(db.CellInstArray(cell.cell_index(), placement("R0", 0, 0, width)))
+    top.insert(db.CellInstArray(cell.cell_index(), placement("MX", width, 0, width)))
     layout.write(str(path))
     return top.name
 
@@ -134,10 +131,10 @@ def test_flipped_cells_abut_clean(clean_case):
     assert clean_case == {}
 
 
-def test_overlapping_neighbour_fails(tmp_path):
-    gds = tmp_path / "abut_overlap.gds"
-    top = build_case(gds, cells.NAMES[:1], shift=100)
-    assert run_drc(gds, top, tmp_path / "drc")
+def test_flip_only_fault_fails(tmp_path):
+    gds = tmp_path / "abut_flip_fault.gds"
+    top = build_flip_fault(gds, cells.NAMES[0])
+    assert run_drc(gds, top, tmp_path / "drc").get("M1.b", 0) >= 1
 
 
 def test_garbled_report_fails(tmp_path):
@@ -152,5 +149,6 @@ def test_missing_report_fails(tmp_path):
         violations(tmp_path / "missing.lyrdb")
 
 
-def test_drc_script_present():
-    assert drc_script().is_file() and os.access(drc_script(), os.R_OK)
+def test_drc_on_missing_layout_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="full reports"):
+        run_drc(tmp_path / "missing.gds", "missing", tmp_path / "drc")

@@ -91,6 +91,26 @@ def test_vdd_height_activ_one_step_out_fails(cell):
     assert checks.vdd_height_errors(cell)
 
 
+def test_mirror_differences_confined(cell):
+    assert checks.mirror_errors(cell) == []
+
+
+@pytest.mark.parametrize("layer, box, message", [
+    # Metal1 stub at the lower-right edge with no twin in the upper half
+    ("Metal1.drawing", lambda width: db.Box(width - 160, 1500, width, 2100), "Metal1"),
+    # Cont on field poly, but close to the edge
+    ("Cont.drawing", lambda width: db.Box(500, T.ISLAND[0] + 70, 660, T.ISLAND[0] + 230), "within"),
+], ids=["metal_at_edge", "contact_near_edge"])
+def test_unmirrored_shape_fails(cell, layer, box, message):
+    added = db.Region(box(cell.boundary().width()))
+    # the poly under the shape is drawn in both halves, so only `layer` differs
+    pad = added.sized(70)
+    cell.replace("GatPoly.drawing", cell.region("GatPoly.drawing") + pad + pad.transformed(db.Trans(db.Trans.M0, 0, 2 * T.AXIS)))
+    cell.replace(layer, cell.region(layer) + added)
+    errors = checks.mirror_errors(cell)
+    assert len(errors) == 1 and message in errors[0]
+
+
 def test_rails_in_gds(cell):
     assert checks.gds_rail_errors(cell) == []
 

@@ -32,7 +32,7 @@ The NMOS Activ keeps 0.50 um from the outer edges to hold stacked cells, which s
 
 The sizes are those of the LEF abstracts in lef/ and of the kit's LEF. The finger counts are starting points. The single-event study on the extracted netlists will set the final counts, and a cell grows in width, not in height. Pin names follow the kit (A, B, C, D, Y, VDD, VSS). Each cell has a hand-written CDL netlist in cells/ and a layout generator in arh/cells/.
 
-In arh_nand4_1 each NMOS band holds two series stacks that share the output drain (VSS D C B A Y A B C D VSS), and the PMOS band holds the eight PMOS (D C B A A B C D) with their sources contacted under the VDD rail, so that a Metal1 bus below the rail can join the drains. Every input has one gate in each stack, so its two stacks must be joined across the output strap. Within one half only three joins fit: a poly bar in the NMOS pad row (A), a Metal1 link under the NMOS Activ (B) and the poly island in the field gap between the rings (C). We therefore contact the island to the C jumpers in the lower half and to the D jumpers in the upper half. Each input still reaches all of its gates, because the PMOS gates are shared by both halves, but the cell differs from its mirror image in those four island contacts. The sign-off abutment check never flips a double-height cell about X, so tests/test_abutment_flipped.py runs the kit's DRC on every cell flipped about X, beside the kit's fill, tie and inverter cells and beside every arh cell.
+In arh_nand4_1 each NMOS band holds two series stacks that share the output drain (VSS D C B A Y A B C D VSS), and the PMOS band holds the eight PMOS (D C B A A B C D) with their sources contacted under the VDD rail, so that a Metal1 bus below the rail can join the drains. Every input has one gate in each stack, so its two stacks must be joined across the output strap. Within one half only three joins fit: a poly bar in the NMOS pad row (A), a Metal1 link under the NMOS Activ (B) and the poly island in the field gap between the rings (C). We therefore contact the island to the C jumpers in the lower half and to the D jumpers in the upper half. Each input still reaches all of its gates, because the PMOS gates are shared by both halves, but the cell differs from its mirror image in those four island contacts. The sign-off abutment check never flips a double-height cell about X, so tests/test_abutment_flipped.py runs the kit's DRC on every cell flipped about X beside every arh cell in every orientation, side by side and stacked. A test of the template allows a cell to differ from its mirror image only in contacts on field poly at least 1.0 um inside the outline, where no neighbour can see them.
 
 ## Comparator flow
 
