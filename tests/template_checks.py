@@ -75,22 +75,22 @@ def ntap_ring(shapes):
 
 
 def pin_bar_errors(shapes):
-    """Every signal pin shape is a vertical Metal1 bar centred on a Metal2 track."""
+    """Every pin shape but the rails is a vertical Metal1 bar centred on a Metal2 track,
+    and every label sits on a pin shape."""
     errors = []
-    pins = shapes.region("Metal1.pin")
+    pins = list(shapes.region("Metal1.pin").each_merged())
+    width = shapes.boundary().width()
+    bars = [piece for piece in pins if piece.bbox().width() != width]
     for name, point in shapes.labels():
-        if name in RAILS:
-            continue
-        hits = [piece for piece in pins.each_merged() if piece.inside(point)]
-        if not hits:
+        if not any(piece.inside(point) for piece in pins):
             errors.append(f"{shapes.name}: label {name} is not on a pin shape")
-            continue
-        box = hits[0].bbox()
-        if not hits[0].is_box() or box.height() <= box.width():
-            errors.append(f"{shapes.name}: pin {name} at {box} is not a vertical bar")
+    for piece in bars:
+        box = piece.bbox()
+        if not piece.is_box() or box.height() <= box.width():
+            errors.append(f"{shapes.name}: pin shape {box} is not a vertical bar")
         elif not T.on_track(box.center().x):
-            errors.append(f"{shapes.name}: pin {name} centred at x = {box.center().x} nm is off the Metal2 tracks")
-    if not errors and not any(name not in RAILS for name, _ in shapes.labels()):
+            errors.append(f"{shapes.name}: pin bar centred at x = {box.center().x} nm is off the Metal2 tracks")
+    if not bars:
         errors.append(f"{shapes.name}: no signal pins")
     return errors
 
