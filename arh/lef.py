@@ -1,4 +1,4 @@
-"""LEF abstracts from the cell GDS: python3 -m arh.lef GDSDIR OUTDIR [CELL ...]"""
+"""LEF abstracts from the cell GDS: python3 -m arh.lef GDSDIR OUTDIR [CELL ... | --site-only]"""
 
 import re
 import sys
@@ -131,14 +131,18 @@ def site():
 
 def main(argv):
     if len(argv) < 2:
-        print("usage: python3 -m arh.lef GDSDIR OUTDIR [CELL ...]", file=sys.stderr)
+        print("usage: python3 -m arh.lef GDSDIR OUTDIR [CELL ... | --site-only]", file=sys.stderr)
         return 2
     gds_dir, out = Path(argv[0]), Path(argv[1])
     out.mkdir(parents=True, exist_ok=True)
-    (out / "arh_site.lef").write_text(site())
-    if argv[2:] == ["--site-only"]:
+    names = argv[2:]
+    # the site is written once, not by every per-cell run that make starts in parallel
+    if names == ["--site-only"] or not names:
+        (out / "arh_site.lef").write_text(site())
+        print(f"wrote {out / 'arh_site.lef'}")
+    if names == ["--site-only"]:
         return 0
-    for name in argv[2:] or cells.NAMES:
+    for name in names or cells.NAMES:
         text = abstract(gds_dir / f"{name}.gds", Path("cells") / f"{name}.cdl", name)
         (out / f"{name}.lef").write_text(text)
         print(f"wrote {out / name}.lef")

@@ -51,13 +51,10 @@ def test_drain_to_top_and_bottom_edge(cell):
 
 @pytest.mark.parametrize("toward", ["bottom", "top"])
 def test_drain_one_step_toward_edge_fails(cell, toward):
-    if toward == "bottom":
-        low = lambda box: box.bottom < T.AXIS and box.top < T.NWELL_Y
-        select, dy = low, -STEP
-    else:
-        select, dy = (lambda box: box.bottom > T.mirror_y(T.NWELL_Y)), STEP
+    lower = toward == "bottom"
+    dy = -STEP if lower else STEP
     nmos = checks.nmos_activ(cell)
-    picked = db.Region([piece for piece in nmos.each_merged() if select(piece.bbox())])
+    picked = db.Region([piece for piece in nmos.each_merged() if (piece.bbox().top < T.AXIS) == lower])
     activ = cell.region("Activ.drawing")
     cell.replace("Activ.drawing", (activ - picked) + picked.moved(0, dy))
     assert checks.edge_errors(cell)
