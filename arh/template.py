@@ -10,6 +10,8 @@ import os
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from arh import kitlef
+
 KIT = "ihp-sg13g2"
 
 
@@ -19,8 +21,14 @@ def kit_root():
         raise RuntimeError("PDK_ROOT is not set")
     path = Path(root) / KIT
     if not path.is_dir():
-        raise RuntimeError(f"no {KIT} under {root}")
+        found = sorted(entry.name for entry in Path(root).glob("*")) if Path(root).is_dir() else []
+        raise RuntimeError(f"no {KIT} under PDK_ROOT={root} (it holds: {', '.join(found) or 'nothing'}); "
+                           f"cannot read {lef_dir(path)}/sg13g2_stdcell.lef")
     return path
+
+
+def lef_dir(root=None):
+    return (root or kit_root()) / "libs.ref" / "sg13g2_stdcell" / "lef"
 
 
 def tech_dir():
@@ -48,13 +56,15 @@ def load_layers(path=None):
     return layers
 
 
+# kit row facts from its LEF, read first so that a wrong PDK_ROOT names the LEF
+SITE_WIDTH, ROW_HEIGHT = kitlef.read_site(lef_dir() / "sg13g2_stdcell.lef")
+RAIL_WIDTH = kitlef.read_rail_width(lef_dir() / "sg13g2_stdcell.lef", ROW_HEIGHT)
+M1_PITCH = kitlef.read_pitch(lef_dir() / "sg13g2_tech.lef", "Metal1")
+
 RULE = load_rules()
 LAYER = load_layers()
 
-# kit row facts, read off sg13g2_stdcell.lef and .gds
-SITE_WIDTH = 480
-ROW_HEIGHT = 3780
-RAIL_WIDTH = 440
+# kit row facts read off sg13g2_stdcell.gds
 TAP_HALF = 150               # kit tap strip, Activ -0.15 to 0.15 around each rail
 KIT_NWELL_Y = 1750           # kit NWell starts here in an upright row
 KIT_NWELL_OVERHANG = 240     # ... and reaches this far past the cell edge
@@ -114,7 +124,6 @@ PMOS_X0 = max(PSD_X0 + RULE["pSD_c"], NMOS_X0)
 # routing grid
 M2_PITCH = SITE_WIDTH
 M2_OFFSET = SITE_WIDTH // 2
-M1_PITCH = 420
 
 
 def track_x(index):

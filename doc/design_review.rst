@@ -162,9 +162,9 @@ The plan draws every cell symmetric about the VDD rail. A two-finger NAND4 wired
      - None needed, because the error is under 1 ps and inside the 5 % of the arcs check. The datasheet will say that gate poly resistance is not extracted.
      - Later, with characterisation (issue 7) and the datasheets.
    * - A6
-     - The plan still says that every cell is drawn symmetric about the VDD rail and gives the NAND4 probe's 14 sites and 4.67 times the area of sg13g2_nand4_1. The drawn cell is 13 sites (6.24 um) and 4.33 times.
+     - The plan said that every cell is drawn symmetric about the VDD rail and gave the NAND4 probe's 14 sites and 4.67 times the area of sg13g2_nand4_1. The drawn cell is 13 sites (6.24 um) and 4.33 times.
      - low
-     - The library guide and arh/template.py state the exception and the drawn size. The shared plan is not ours to edit.
-     - Text only.
+     - Closed. The plan's Cell template section now allows a cell to differ from its mirror only in contacts on field poly at least 1.0 um inside its outline, asks for its own flipped abutment case, and gives arh_nand4_1 as 13 sites (6.24 um, 4.33 times). Its Sign-off section asks for the same flipped case. The library guide and arh/template.py say the same.
+     - Text only, read against the plan's Cell template and Sign-off sections.
 
 The reviewer found no failure in the single-event study (the extracted netlist is the same in both bands with the inner nodes swapped), the LEF (every pin equals its mirror, so SYMMETRY X Y is exact), pin access in flipped rows (7.56 um is 18 pitches of the 0.42 um grid), routing and LVS of blocks whose rows alternate R0 and MX, LVS of the cell (one missing island contact opens the input and ``signoff extract`` names the port), and the template and stacked-drain tests.

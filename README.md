@@ -25,13 +25,13 @@ The project needs these on the PATH or in the environment:
 | Magic and Netgen | called by `signoff` for extraction and LVS |
 | ngspice | called by `signoff`; every run needs `PDK=ihp-sg13g2`, which the Makefile exports |
 
-Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, and no release is cut while that list holds a row. signoff/pending is the library's whole remaining gap: it holds every unmet row and every cell, view, block, fault and document of the specification that is not built yet, so it is empty only when the library is complete.
 
 ## Drawing
 
 The cells are drawn with klayout.db, with the layer numbers read by name from the kit's layer properties file (sg13g2.lyp) and the rule values from the kit's DRC rule table. The first choice for drawing would have been gdsfactory 9 with ihp-gdsfactory 2.0.1, but that needs Python 3.12 and some thirty more packages, and it draws through the same KLayout kernel. Our cells are rectangles on a fixed template, which klayout.db draws directly.
 
-arh/template.py holds every band and edge coordinate of the template, derived from the kit's rules. A cell generator in arh/cells/ places its transistors and wires on that template and never types a band coordinate.
+arh/template.py holds every band and edge coordinate of the template, derived from the kit's rules. It reads the site width, the row height and the Metal1 rail width from the kit's sg13g2_stdcell.lef and the Metal1 pitch from its sg13g2_tech.lef, and stops with an error that names the LEF when it cannot. A cell generator in arh/cells/ places its transistors and wires on that template and never types a band coordinate.
 
 ## Layout of the repository
 
