@@ -9,7 +9,7 @@ CELLS := arh_inv_2 arh_nand4_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/arh_site.lef
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
-DRAWING := arh/template.py arh/layout.py arh/cells/__init__.py
+DRAWING := arh/template.py arh/kitlef.py arh/layout.py arh/cells/__init__.py
 
 .PHONY: all views deps check test signoff lef-update clean
 

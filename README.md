@@ -37,12 +37,13 @@ arh/template.py holds every band and edge coordinate of the template, derived fr
 
 | path | holds |
 |---|---|
-| arh/ | template, drawing helpers, cell generators, LEF writer |
+| arh/ | template, kit LEF reader, drawing helpers, cell generators, LEF writer |
 | cells/ | hand-written CDL, one file a cell |
 | lef/ | committed LEF abstracts, rebuilt and compared in sign-off |
 | signoff/ | sign-off configuration, the locked specification (arh.limits.toml) and the open items (pending) |
 | tests/ | pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted bugs |
 | doc/ | library guide, design review, CI stage times |
-| rules/, lib/, verilog/, rtl/, flow/ | hardening rules, Liberty, Verilog, comparator RTL and flow files, as they are built |
+| rules/ | hardening rule table and its KLayout check |
+| lib/, verilog/, rtl/, flow/ | Liberty, Verilog, comparator RTL and flow files, as they are built |
 
 CI runs .ci/run, which installs what it uses, builds the views, calls `make check` and prints signoff/pending.

@@ -34,6 +34,27 @@ The sizes are those of the LEF abstracts in lef/ and of the kit's LEF. The finge
 
 In arh_nand4_1 each NMOS band holds two series stacks that share the output drain (VSS D C B A Y A B C D VSS), and the PMOS band holds the eight PMOS (D C B A A B C D) with their sources contacted under the VDD rail, so that a Metal1 bus below the rail can join the drains. Every input has one gate in each stack, so its two stacks must be joined across the output strap. Within one half only three joins fit: a poly bar in the NMOS pad row (A), a Metal1 link under the NMOS Activ (B) and the poly island in the field gap between the rings (C). We therefore contact the island to the C jumpers in the lower half and to the D jumpers in the upper half. Each input still reaches all of its gates, because the PMOS gates are shared by both halves, but the cell differs from its mirror image in those four island contacts. The sign-off abutment check never flips a double-height cell about X, so tests/test_abutment_flipped.py runs the kit's DRC on every cell flipped about X beside every arh cell in every orientation, side by side and stacked. A test of the template allows a cell to differ from its mirror image only in contacts on field poly at least 1.0 um inside the outline, where no neighbour can see them.
 
+## Hardening rules
+
+The hardening rules are in rules/hardening.toml, and rules/hardening.py checks them with klayout.db. It is the `hardening` bench of signoff/arh.toml, and `python3 -m rules.hardening` runs it by hand on every drawn cell in build/gds.
+
+| rule | requirement | limit |
+|---|---|---|
+| HR.1 | space between drains of different stage outputs, within a cell or across an abutment (Euclidean) | at least 1.00 um |
+| HR.1e | space from a stage-output drain to each of the four prBoundary edges of its cell | at least 0.50 um |
+| HR.2 | width of each ptap and ntap ring side, measured across the side, on the cell as drawn | at least 0.30 um |
+| HR.3 | gap from the inner edge of a ring to the transistor Activ in its hole, in x and in y | at most 0.60 um |
+| HR.4 | every NMOS in a hole of its cell's ptap ring, every PMOS in a hole of its ntap ring, each ring clipped to the cell's prBoundary | |
+| HR.5 | every gate (GatPoly over Activ) is one rectangle that spans its Activ | |
+
+A drain is a piece of device Activ between gates (Activ minus GatPoly, outside the taps), taken with the net that LayoutToNetlist connects it to through Cont and the metal stack. A stage output is a net that has both an NMOS and a PMOS drain inside one arh cell. Drains of kit cells in a block are not judged, because the only kit cells allowed there (tie, fill and antenna) have no stage output. For every library cell the check also reads the cell's extracted netlist (the bench's $SIGNOFF_NETLIST where it holds the cell, else build/extracted) and stops unless the stage outputs it found in the layout are exactly the nets that both an sg13_lv_nmos and an sg13_lv_pmos drain there.
+
+The check runs every rule on each cell. It then lays every ordered pair of cells side by side and stacked on a shared VSS rail at the same x, each cell in R0, MX, MY and R180, and runs HR.1 and HR.4 on the pairs. HR.2, HR.3 and HR.5 judge the cell as drawn, which abutment does not change, and HR.1e is the same in every placement. A routed block (`--block`) gets HR.1 and HR.4 on every arh instance.
+
+The check prints one line per violation with the rule, the placement, the nets and the distance, then a count per rule with the least distance found (the largest gap for HR.3), the list of rules that failed and the figure `violations`. It stops with an error and prints no count on a missing or unreadable layout, a cell with no prBoundary, a missing or garbled rule table, and a missing or unreadable netlist. With `--strict` it also exits with status 1 on any violation, which the planted faults use.
+
+tests/cases/two_net.py draws the HR.1 test layout: two stage outputs whose drains are exactly 1.000 um apart in both bands, 0.70 um from the edges. tests/test_hardening.py puts each rule one 5 nm step past its limit from either side and holds it at the limit, and tests/faults holds three planted faults that signoff runs: drain B of the test layout moved 5 nm closer (HR.1 alone), and the ptap ring of arh_inv_2 cut on its inner upper side and on its vertical side next to the cell edge (HR.4 alone).
+
 ## Comparator flow
 
 The demonstrator block, pecmp8, is an 8-bit comparator after Huang and Wang, "High-Performance and Power-Efficient CMOS Comparators" (IEEE JSSC, February 2003, Section IV). It is mapped once onto arh cells and once onto sg13g2_stdcell alone.
