@@ -10,6 +10,6 @@ Each row is a stage of .ci/run as it printed its own time, on a clean clone of m
 | `signoff run` (DRC, abutment, LVS, extraction, LEF, rebuilt, the hardening bench at both corners and three planted faults, for two cells) | 10 | 49 |
 | whole run | 60 | 131 |
 
-The hardening check itself took 4.1 and 3.6 s in the two bench runs of that sign-off (2 cells, 64 pairs side by side and 64 stacked). signoff runs it once per corner although no corner changes a layout. It grows with the square of the cell count, so with twelve cells we expect about 36 times the pair work.
+The hardening check itself took 3.7 and 3.3 s in the two bench runs of that sign-off (2 cells, 64 pairs side by side and 64 stacked). signoff runs it once per corner although no corner changes a layout. It grows with the square of the cell count, so with twelve cells we expect about 36 times the pair work.
 
 Characterisation, the routed blocks and the single-event study are not built yet, so their stages do not run.
