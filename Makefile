@@ -21,7 +21,7 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 	@mkdir -p build && touch $@
 
-views: $(GDS) $(LEF) $(NETLISTS)
+views: $(GDS) $(LEF) $(NETLISTS) build/doc/cells.md
 
 build/gds/arh_%.gds: arh/cells/%.py $(DRAWING) | build/.deps
 	$(PYTHON) -m arh.build build/gds arh_$*
@@ -35,9 +35,13 @@ build/lef/%.lef: build/gds/%.gds cells/%.cdl arh/lef.py
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl signoff/arh.toml
 	signoff extract signoff/arh.toml $*
 
-# copy rebuilt abstracts over the committed ones after a layout change
-lef-update: $(LEF)
+build/doc/cells.md: $(GDS) $(CELLS:%=cells/%.cdl) arh/celltable.py arh/kitlef.py
+	$(PYTHON) -m arh.celltable build/gds $@
+
+# copy rebuilt abstracts and the area table over the committed ones after a layout change
+lef-update: $(LEF) build/doc/cells.md
 	cp $(LEF) lef/
+	cp build/doc/cells.md doc/cells.md
 
 check: views
 	@start=$$(date +%s); $(MAKE) --no-print-directory test; status=$$?; \

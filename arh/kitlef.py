@@ -69,3 +69,12 @@ def read_rail_width(path, row_height):
     if len(widths) > 1:
         raise KitLefError(f"kit LEF {path} has rails of unequal widths {sorted(widths)} nm")
     return widths.pop()
+
+
+def read_macro_size(path, macro):
+    """Width and height of a MACRO, in nm."""
+    block = re.search(rf"^MACRO\s+{macro}\s*$(.*?)^END\s+{macro}\b", _text(path), re.S | re.M)
+    size = block and re.search(r"\bSIZE\s+(\S+)\s+BY\s+(\S+)\s*;", block.group(1))
+    if not size:
+        raise KitLefError(f"kit LEF {path} has no SIZE for macro {macro}")
+    return _nm(size.group(1)), _nm(size.group(2))

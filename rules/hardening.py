@@ -262,6 +262,15 @@ class BoxIndex:
             for y in range(box.bottom // self.BIN, box.top // self.BIN + 1):
                 yield x, y
 
+    def overlapping(self, box):
+        """Instances whose outline overlaps the box with some area."""
+        found = set()
+        for key in self.keys(box):
+            for index in self.bins.get(key, []):
+                if index not in found and self.instances[index].box.overlaps(box):
+                    found.add(index)
+        return found
+
     def holder(self, box):
         for index in self.bins.get((box.left // self.BIN, box.bottom // self.BIN), []):
             if self.instances[index].box.contains(box.p1) and self.instances[index].box.contains(box.p2):
@@ -390,15 +399,29 @@ def largest_gap(edges, devices):
     return high
 
 
-def clipped_rings(geometry, instance):
-    clip = db.Region(instance.box)
-    return ((geometry.ptap.dup() & clip).merged(), geometry.ndev.dup() & clip,
-            (geometry.ntap.dup() & clip).merged(), geometry.pdev.dup() & clip)
+def split(region, index):
+    """A region cut into the parts that lie in each instance's outline."""
+    pieces = defaultdict(list)
+    for polygon in region.each():
+        for holder in index.overlapping(polygon.bbox()):
+            pieces[holder].append(polygon)
+    parts = defaultdict(db.Region)
+    for holder, polygons in pieces.items():
+        parts[holder] = db.Region(polygons) & db.Region(index.instances[holder].box)
+    return parts
+
+
+def clipped_rings(geometry, instances):
+    """Per instance: ptap ring, NMOS Activ, ntap ring and PMOS Activ, each clipped to its outline."""
+    index = BoxIndex(instances)
+    parts = [split(region, index) for region in (geometry.ptap, geometry.ndev, geometry.ntap, geometry.pdev)]
+    return [(parts[0][holder].merged(), parts[1][holder], parts[2][holder].merged(), parts[3][holder])
+            for holder in range(len(instances))]
 
 
 def hr3(geometry, instance, limit, result):
     """Largest gap from a ring's inner edge to the transistors in its hole."""
-    ptap, ndev, ntap, pdev = clipped_rings(geometry, instance)
+    ptap, ndev, ntap, pdev = clipped_rings(geometry, [instance])[0]
     for kind, ring, devices in (("ptap", ptap, ndev), ("ntap", ntap, pdev)):
         for hole in holes(ring).each():
             inside = devices.inside(db.Region(hole))
@@ -419,8 +442,7 @@ def hr3(geometry, instance, limit, result):
 
 def hr4(geometry, instances, result, context):
     """Every transistor in a hole of its own cell's ring, clipped to the cell."""
-    for holder, instance in enumerate(instances):
-        ptap, ndev, ntap, pdev = clipped_rings(geometry, instance)
+    for holder, (ptap, ndev, ntap, pdev) in enumerate(clipped_rings(geometry, instances)):
         for kind, ring, devices in (("NMOS", ptap, ndev), ("PMOS", ntap, pdev)):
             for polygon in devices.not_inside(holes(ring)).each():
                 box = polygon.bbox()
