@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library was given, with its requirements, to reviewers who had no part in it, and each of them worked concrete failing cases through it. They did so by reading and by short runs: ngspice on the kit's schematic netlists, a probe cell from the band table in the kit's DRC, abstract double-height cells through the flow, a probe inverter through ``signoff run`` and a four-input NAND wired in Metal1 only. Two more cases came from a second reading of the plan (issue 3, "Cases from a second review of the plan"), listed below as I3.1 and I3.2, and every row gives the state as of issue 5 (the template, arh_inv_2, arh_nand4_1 and the hardening check).
+The plan of the library was given, with its requirements, to reviewers who had no part in it, and each of them worked concrete failing cases through it. They did so by reading and by short runs: ngspice on the kit's schematic netlists, a probe cell from the band table in the kit's DRC, abstract double-height cells through the flow, a probe inverter through ``signoff run`` and a four-input NAND wired in Metal1 only. Two more cases came from a second reading of the plan (issue 3, "Cases from a second review of the plan"), listed below as I3.1 and I3.2, and every row gives the state as of issue 6 (the template, the six central cells and the hardening check).
 
 .. list-table::
    :header-rows: 1
@@ -16,20 +16,20 @@ The plan of the library was given, with its requirements, to reviewers who had n
    * - 1
      - With one finger per input (two for arh_inv_2) the cells miss the required 1.5 times the critical charge of their near kit cells in schematic strike runs. For example, arh_nand4_1 with one finger gave 17.7 fC against 21.2 fC at the typical corner.
      - high
-     - The single-event study sets the finger count of each cell. It starts from two fingers per input for the _1 cells, three for arh_inv_2 and four for the _2 cells. arh_inv_2 (three fingers) and arh_nand4_1 (two per input) are drawn to these starting points.
+     - The single-event study sets the finger count of each cell. It starts from two fingers per input for the _1 cells, three for arh_inv_2 and four for the _2 cells. arh_inv_2 (three fingers) and the five other central cells (two per input) are drawn to these starting points. arh_aoi22_1 draws its pull-up as four PMOS stacks of two, so with one A and one B input low a single stack pulls up, and the study must cover that state.
      - Later, with the single-event study (issue 8).
      - fixed in plan, later issue
    * - 2
      - Two arh cells stacked in neighbouring rows share a ground rail. With the NMOS Activ 0.48 um from each outer edge, their output drains are 0.96 um apart, short of the 1.00 um of HR.1. HR.1e guarded only the left and right edges, so every cell alone and every side-by-side pair passed, and an x offset of about 0.28 um hides the fault in a routed block.
      - high
      - HR.1e applies to all four edges. The band table of the template (``arh/template.py``) starts the NMOS Activ at y = 0.50 um from both outer edges, which puts stacked drains at least 1.00 um apart.
-     - ``tests/test_template.py::test_drain_to_top_and_bottom_edge`` requires at least 0.50 um from every NMOS drain to the top and bottom edges in both cells and must fail on a copy with a drain moved 5 nm. ``test_stacked_drains_one_micron_apart`` stacks every pair of cells on a shared VSS rail and measures 1.000 um between their NMOS Activ, which equals the hand value of twice HR.1e, and 0.995 um with the upper cell 5 nm lower. The hardening check (``rules/hardening.py``) lays every ordered pair of cells stacked at the same x and side by side, each cell in R0, MX, MY and R180, and holds HR.1 there with no violation (``signoff run``, item hardening_violations). ``tests/test_hardening.py::test_stacked_pair_distance_against_hand_value`` takes the HR.1 distance it reports for arh_inv_2 below arh_nand4_1 (1.010 um) to the hand value from the band table, the square root of 0.14 squared plus 1.00 squared (1.00975 um), and ``test_stacked_pair_one_step_closer_fails`` must report 0.995 um with the upper cell 5 nm lower.
+     - ``tests/test_template.py::test_drain_to_top_and_bottom_edge`` requires at least 0.50 um from every NMOS drain to the top and bottom edges in every cell and must fail on a copy with a drain moved 5 nm. ``test_stacked_drains_one_micron_apart`` stacks every pair of cells on a shared VSS rail and measures 1.000 um between their NMOS Activ, which equals the hand value of twice HR.1e, and 0.995 um with the upper cell 5 nm lower. The hardening check (``rules/hardening.py``) lays every ordered pair of cells stacked at the same x and side by side, each cell in R0, MX, MY and R180, and holds HR.1 there with no violation (``signoff run``, item hardening_violations). ``tests/test_hardening.py::test_stacked_pair_distance_against_hand_value`` takes the HR.1 distance it reports for arh_inv_2 below arh_nand4_1 (1.010 um) to the hand value from the band table, the square root of 0.14 squared plus 1.00 squared (1.00975 um), and ``test_stacked_pair_one_step_closer_fails`` must report 0.995 um with the upper cell 5 nm lower.
      - fixed, tested
    * - 3
      - A rule that a closed ring is one Activ polygon with one hole fails on every clean abutment and routed block, because the ring strips under a shared rail merge with the tap strips of the neighbour.
      - high
      - HR.4 is judged per cell instance on the ring Activ clipped to the cell outline (prBoundary). Every transistor must lie in a hole of what is left.
-     - The hardening check passes every cell, every abutted pair (128 pairs of the two drawn cells) and a block of abutted cells (``tests/test_hardening.py::test_block_of_abutted_cells_is_clean``). Two planted faults break the ptap ring of arh_inv_2, on its inner upper side (``tests/faults/hr4_inner_side.patch``) and on its vertical side next to the cell edge (``tests/faults/hr4_edge_side.patch``). Both are [[fault]] entries of ``signoff/arh.toml`` and must print "failed rules: [HR.4]". The two-net test layout gets the same two breaks in ``test_broken_ring_fails_hr4``.
+     - The hardening check passes every cell, every abutted pair (1152 pairs of the six central cells) and a block of abutted cells (``tests/test_hardening.py::test_block_of_abutted_cells_is_clean``). Two planted faults break the ptap ring of arh_inv_2, on its inner upper side (``tests/faults/hr4_inner_side.patch``) and on its vertical side next to the cell edge (``tests/faults/hr4_edge_side.patch``). Both are [[fault]] entries of ``signoff/arh.toml`` and must print "failed rules: [HR.4]". The two-net test layout gets the same two breaks in ``test_broken_ring_fails_hr4``.
      - fixed, tested
    * - 4
      - A planted HR.1 fault that moves a drain one grid step closer within a cell trips HR.1e first, so it cannot show that HR.1 itself works. The cells of the first release have one sensitive net each, apart from arh_buf_2.
