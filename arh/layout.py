@@ -174,6 +174,27 @@ class Cell:
         _, top = self.nmos_contact(cx)
         self.vbar(cx, 0, top)
 
+    def high_contact(self, cx):
+        """NMOS contact high in the Activ, so that a link can pass under it. The Metal1 is
+        widened because the contact's lower edge has no end cap, which M1.c1 allows on one
+        side only."""
+        self.contact(cx, (T.NCONT_HIGH[0] + T.NCONT_HIGH[1]) // 2)
+        wide = T.CONT // 2 + T.M1_END
+        self.metal(cx - wide, T.NCONT_HIGH[0], cx + wide, T.NCONT_HIGH[1])
+
+    def link(self, left, right, column):
+        """Metal1 link under the NMOS band from the riser at `left` to the one at `right`,
+        in the low row only under the high contact at `column`. The two rows overlap by
+        `step` so that the jog keeps M1.a on the diagonal."""
+        wide = T.CONT // 2 + T.M1_END
+        step = T.M1_WIDTH - (T.LINK[0] - T.LINK_LOW[0])
+        low = (column - wide - T.M1_SPACE - step, column + wide + T.M1_SPACE + step)
+        if low[1] - low[0] > T.RAIL_RUN:
+            raise ValueError(f"{self.name}: link runs {low[1] - low[0]} beside the rail")
+        self.metal(low[0], T.LINK_LOW[0], low[1], T.LINK_LOW[1])
+        self.metal(left - T.M1_WIDTH // 2, T.LINK[0], low[0] + step, T.LINK[1])
+        self.metal(low[1] - step, T.LINK[0], right + T.M1_WIDTH // 2, T.LINK[1])
+
     def pmos_source(self, cx):
         """Source column with contacts under and just below the VDD rail, strapped to it."""
         cy = T.AXIS

@@ -15,24 +15,9 @@ COLUMN_PITCH = T.GATE_LENGTH + T.MID_DIFF            # gate to gate across a con
 HR3 = 600                               # largest ring to Activ gap of the hardening table
 
 
-def link(cell, left, right, column):
-    """Metal1 link under the NMOS band between two risers, in the low row only under the
-    high drain contact at `column`.
-
-    The low and high parts overlap by `step` so that the jog stays 0.16 um wide on the diagonal (M1.a)."""
-    step = T.M1_WIDTH - (T.LINK[0] - T.LINK_LOW[0])
-    low = (column - WIDE - T.M1_SPACE - step, column + WIDE + T.M1_SPACE + step)
-    if low[1] - low[0] > T.RAIL_RUN:
-        raise ValueError(f"{cell.name}: link runs {low[1] - low[0]} beside the rail")
-    cell.metal(low[0], T.LINK_LOW[0], low[1], T.LINK_LOW[1])
-    cell.metal(left - T.M1_WIDTH // 2, T.LINK[0], low[0] + step, T.LINK[1])
-    cell.metal(low[1] - step, T.LINK[0], right + T.M1_WIDTH // 2, T.LINK[1])
-
-
 def high_drain(cell, cx):
-    """Output drain contacted high in the NMOS Activ for a link to pass under. The Metal1 is
-    widened because the contact has no end cap on its lower edge."""
-    cell.contact(cx, (T.NCONT_HIGH[0] + T.NCONT_HIGH[1]) // 2)
+    """Output drain contacted high for a link to pass under, its Metal1 carried up to an end cap."""
+    cell.high_contact(cx)
     cell.metal(cx - WIDE, T.NCONT_HIGH[0], cx + WIDE, T.NCONT_HIGH[1] + T.M1_END)
 
 
@@ -113,8 +98,8 @@ def draw():
     # and reaches its gates on a link under the left drain of the B strip.
     for x in (riser_a1_left, riser_a1_right, riser_b1_right):
         cell.vbar(x, T.LINK[0], npad_top)
-    link(cell, riser_a1_left, riser_a1_right, drain_1)
-    link(cell, riser_b1, riser_b1_right, drain_2)
+    cell.link(riser_a1_left, riser_a1_right, drain_1)
+    cell.link(riser_b1, riser_b1_right, drain_2)
 
     # PMOS band, VDD A2 n B1 Y B1 n A1 VDD A1 n B2 Y B2 n A2 VDD.
     # The pull-up is four series stacks, one for each pair of an A and a B input, so the

@@ -63,25 +63,14 @@ def draw():
     cell.jumper("A", pin_a)
 
     # output strap from the high drain contact up to the bus
-    drain_y = (T.NCONT_HIGH[0] + T.NCONT_HIGH[1]) // 2
-    cell.contact(drain, drain_y)
-    # The strap is widened around the drain contact because the contact's lower
-    # edge has no endcap, which M1.c1 allows on one side only.
-    strap = (drain - half - T.M1_END, drain + half + T.M1_END)
-    cell.metal(strap[0], T.NCONT_HIGH[0], strap[1], T.NCONT_HIGH[1] + T.M1_END)
+    cell.high_contact(drain)
+    cell.metal(drain - half - T.M1_END, T.NCONT_HIGH[1], drain + half + T.M1_END, T.NCONT_HIGH[1] + T.M1_END)
     cell.pin("Y", drain - half, T.NCONT_HIGH[0], drain + half, T.BUS[1])
 
-    # B: a link under the NMOS band, low only under the output drain.
-    # The low and high parts overlap by `step` so that the jog keeps M1.a on the diagonal.
+    # B: a link under the NMOS band, low only under the output drain
     for x in jumpers["B"]:
         cell.vbar(x, T.LINK[0], T.NCONT[0])
-    step = T.M1_WIDTH - (T.LINK[0] - T.LINK_LOW[0])
-    low = (strap[0] - T.M1_SPACE - step, strap[1] + T.M1_SPACE + step)
-    if low[1] - low[0] > T.RAIL_RUN:
-        raise ValueError(f"{cell.name}: link runs {low[1] - low[0]} beside the rail")
-    cell.metal(low[0], T.LINK_LOW[0], low[1], T.LINK_LOW[1])
-    cell.metal(jumpers["B"][0] - T.M1_WIDTH // 2, T.LINK[0], low[0] + step, T.LINK[1])
-    cell.metal(low[1] - step, T.LINK[0], jumpers["B"][1] + T.M1_WIDTH // 2, T.LINK[1])
+    cell.link(jumpers["B"][0], jumpers["B"][1], drain)
 
     # C joins on the field-gap island in the lower half and D in the upper half.
     # The poly is mirrored but its contacts are not, so the cell is not symmetric

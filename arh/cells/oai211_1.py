@@ -9,27 +9,6 @@ HALF = T.CONT // 2
 WIDE = HALF + T.M1_END                  # half width of Metal1 around a contact with side end caps
 
 
-def link(cell, left, right, column):
-    """Metal1 link under the NMOS band from `left` to `right`, dropping to the low row
-    only under the high contact at `column`.
-
-    The two rows overlap by `step`, which keeps the jog 0.16 um wide on the diagonal (M1.a)."""
-    step = T.M1_WIDTH - (T.LINK[0] - T.LINK_LOW[0])
-    low = (column - WIDE - T.M1_SPACE - step, column + WIDE + T.M1_SPACE + step)
-    if low[1] - low[0] > T.RAIL_RUN:
-        raise ValueError(f"{cell.name}: link runs {low[1] - low[0]} beside the rail")
-    cell.metal(low[0], T.LINK_LOW[0], low[1], T.LINK_LOW[1])
-    cell.metal(left - T.M1_WIDTH // 2, T.LINK[0], low[0] + step, T.LINK[1])
-    cell.metal(low[1] - step, T.LINK[0], right + T.M1_WIDTH // 2, T.LINK[1])
-
-
-def high_contact(cell, cx):
-    """NMOS contact high in the Activ, so that a link can pass under it; the Metal1
-    is widened because the contact's lower edge has no end cap."""
-    cell.contact(cx, (T.NCONT_HIGH[0] + T.NCONT_HIGH[1]) // 2)
-    cell.metal(cx - WIDE, T.NCONT_HIGH[0], cx + WIDE, T.NCONT_HIGH[1])
-
-
 def draw():
     cell = Cell("arh_oai211_1", SITES)
     cell.frame()
@@ -78,11 +57,11 @@ def draw():
     # ptap ring instead, which the ring's side contacts hold at VSS.
     ring_y = (T.PTAP_UP[0] + T.PTAP_UP[1]) // 2
     for x in both(ground):
-        high_contact(cell, x)
+        cell.high_contact(x)
         cell.contact(x, ring_y)
         cell.vbar(x, T.NCONT_HIGH[0], ring_y + HALF + T.M1_END)
-    link(cell, drain - outer, drain - inner, drain - ground)
-    link(cell, drain + inner, drain + outer, drain + ground)
+    cell.link(drain - outer, drain - inner, drain - ground)
+    cell.link(drain + inner, drain + outer, drain + ground)
 
     # PMOS columns: VDD A2 p A1 Y B1 VDD C1 Y C1 VDD B1 Y A1 p A2 VDD.
     # Sources are contacted under the VDD rail only, so the bus can pass below it.
@@ -107,13 +86,13 @@ def draw():
             cell.jumper(name, x)
 
     # output strap from the high drain contact up to the bus
-    high_contact(cell, drain)
+    cell.high_contact(drain)
     cell.pin("Y", drain - HALF, T.NCONT_HIGH[0], drain + HALF, T.BUS[1])
 
     # B1 crosses the strap on a link under the NMOS band
     for x in both(jumpers["B1"]):
         cell.vbar(x, T.LINK[0], T.NCONT[0])
-    link(cell, drain - jumpers["B1"], drain + jumpers["B1"], drain)
+    cell.link(drain - jumpers["B1"], drain + jumpers["B1"], drain)
 
     # A1 crosses on the field-gap island in the lower half and A2 in the upper half.
     # The poly is mirrored but its contacts are not, so the cell is not symmetric
