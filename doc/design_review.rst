@@ -16,7 +16,7 @@ The plan of the library was given, with its requirements, to reviewers who had n
    * - 1
      - With one finger per input (two for arh_inv_2) the cells miss the required 1.5 times the critical charge of their near kit cells in schematic strike runs. For example, arh_nand4_1 with one finger gave 17.7 fC against 21.2 fC at the typical corner.
      - high
-     - The single-event study sets the finger count of each cell. It starts from two fingers per input for the _1 cells, three for arh_inv_2 and four for the _2 cells. arh_inv_2 (three fingers) and the five other central cells (two per input) are drawn to these starting points. arh_aoi22_1 draws its pull-up as four PMOS stacks of two, so with one A and one B input low a single stack pulls up, and the study must cover that state.
+     - The single-event study sets the finger count of each cell. It starts from two fingers per input for the _1 cells, three for arh_inv_2 and four for the _2 cells. arh_inv_2 (three fingers) and the five other central cells (two per input) are drawn to these starting points. arh_aoi22_1 draws its pull-up as four PMOS pairs in series, one per pair of an A and a B input, so with one A and one B input low a single pair pulls up, and the study must cover that state.
      - Later, with the single-event study (issue 8).
      - fixed in plan, later issue
    * - 2

@@ -1,9 +1,9 @@
 """Abutment of arh cells flipped about X, which the sign-off abutment check never lays.
 
-arh_nand4_1, arh_nor4_1, arh_aoi21_1 and arh_oai211_1 differ from their mirror about the VDD
-rail in their field-gap island contacts, so flipped arh neighbours get their own case in the
-kit's DRC. A kit stack beside a flipped cell needs none, because the stack itself is symmetric
-about the VDD rail.
+Every cell with more than one input (arh_nand4_1, arh_nor4_1, arh_aoi21_1, arh_aoi22_1 and
+arh_oai211_1) differs from its mirror about the VDD rail in its field-gap island contacts, so
+flipped arh neighbours get their own case in the kit's DRC. A kit stack beside a flipped cell
+needs none, because the stack itself is symmetric about the VDD rail.
 """
 
 import subprocess
