@@ -128,31 +128,18 @@ def draw():
     cell.pin("B1", b1_pin - T.M1_WIDTH // 2, rows[0][0], b1_pin + T.M1_WIDTH // 2, top)
 
     # output: both NMOS drains strap up to a bus over the PMOS Y columns
-    drain_y = (T.NCONT_HIGH[0] + T.NCONT_HIGH[1]) // 2
     bus_y = (T.BUS[0] + T.BUS[1]) // 2
-    # The strap is widened beside the drain contact because the contact's lower
-    # edge has no endcap, which M1.c1 allows on one side only. The widening stops
-    # at the contact's top edge to keep M1.b to the A2 and B1 pad contacts.
-    strap = (drain - half - T.M1_END, drain + half + T.M1_END)
     for a, b in [(drain, pin_y), (flip(drain), flip(pin_y))]:
-        cell.contact(a, drain_y)
-        cell.metal(a - half - T.M1_END, T.NCONT_HIGH[0], a + half + T.M1_END, T.NCONT_HIGH[1])
+        cell.high_contact(a)
         line(cell, a, b, T.NCONT_HIGH[0], T.BUS[1], rows[1])
         cell.pin("Y", b - half, rows[1][0], b + half, T.BUS[1])
     for x in (column, flip(column)):
         cell.contact(x, bus_y)
     cell.metal(column - half - T.M1_END, T.BUS[0], flip(column) + half + T.M1_END, T.BUS[1])
 
-    # B2 tunnels: a link under each output drain, low only under the drain contact.
-    # The low and high parts overlap by `step` so that the jog keeps M1.a on the diagonal.
-    step = T.M1_WIDTH - (T.LINK[0] - T.LINK_LOW[0])
-    low = (strap[0] - T.M1_SPACE - step, strap[1] + T.M1_SPACE + step)
-    if low[1] - low[0] > T.RAIL_RUN:
-        raise ValueError(f"{cell.name}: link runs {low[1] - low[0]} beside the rail")
-    for x0, x1, y in [(b2_line - T.M1_WIDTH // 2, low[0] + step, T.LINK), (low[0], low[1], T.LINK_LOW),
-                      (low[1] - step, b2_riser + T.M1_WIDTH // 2, T.LINK)]:
-        cell.metal(x0, y[0], x1, y[1])
-        cell.metal(flip(x1), y[0], flip(x0), y[1])
+    # B2 tunnels: a link under each output drain
+    cell.link(b2_line, b2_riser, drain)
+    cell.link(flip(b2_riser), flip(b2_line), flip(drain))
 
     # A1 joins on the field-gap island in the lower half and A2 in the upper half.
     # The poly is mirrored but its contacts are not, so the cell is not symmetric
