@@ -10,8 +10,13 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/arh_site.lef
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 DRAWING := arh/template.py arh/kitlef.py arh/layout.py arh/cells/__init__.py
+JOBS ?= $(shell nproc)
+TYP := build/lib/arh_typ_1p20V_25C.lib
+SLOW := build/lib/arh_slow_1p08V_125C.lib
+CHARACTERISER := arh/characterise.py arh/logic.py
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views deps check test signoff lef-update clean
+.PHONY: all drawn views deps check test signoff update clean
 
 all: views
 
@@ -21,7 +26,9 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 	@mkdir -p build && touch $@
 
-views: $(GDS) $(LEF) $(NETLISTS) build/doc/cells.md
+drawn: $(GDS) $(LEF) $(NETLISTS) build/doc/cells.md
+
+views: drawn $(TYP) $(SLOW) $(VERILOG) build/doc/kit_compare.md
 
 build/gds/arh_%.gds: arh/cells/%.py $(DRAWING) | build/.deps
 	$(PYTHON) -m arh.build build/gds arh_$*
@@ -38,10 +45,26 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl signoff/arh.toml
 build/doc/cells.md: $(GDS) $(CELLS:%=cells/%.cdl) arh/celltable.py arh/kitlef.py
 	$(PYTHON) -m arh.celltable build/gds $@
 
-# copy rebuilt abstracts and the area table over the committed ones after a layout change
-lef-update: $(LEF) build/doc/cells.md
+# the corners run one after the other, each spread over every core by its own make -j
+$(TYP): $(NETLISTS) $(LEF) $(CHARACTERISER)
+	$(PYTHON) -m arh.characterise typ_1p20V_25C $@ --jobs $(JOBS) $(CELLS)
+
+$(SLOW): $(NETLISTS) $(LEF) $(CHARACTERISER) | $(TYP)
+	$(PYTHON) -m arh.characterise slow_1p08V_125C $@ --jobs $(JOBS) $(CELLS)
+
+$(VERILOG) &: $(TYP) arh/verilog.py
+	$(PYTHON) -m arh.verilog $(TYP) build/verilog $(CELLS)
+
+build/doc/kit_compare.md: $(TYP) $(SLOW) arh/kitcompare.py arh/celltable.py
+	$(PYTHON) -m arh.kitcompare $@ --typ $(TYP) --slow $(SLOW)
+
+# copy the rebuilt views over the committed ones after a layout or characteriser change
+update: views
 	cp $(LEF) lef/
-	cp build/doc/cells.md doc/cells.md
+	mkdir -p lib verilog
+	cp $(TYP) $(SLOW) lib/
+	cp $(VERILOG) verilog/
+	cp build/doc/cells.md build/doc/kit_compare.md doc/
 
 check: views
 	@start=$$(date +%s); $(MAKE) --no-print-directory test; status=$$?; \

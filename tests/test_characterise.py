@@ -1,0 +1,178 @@
+import os
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from arh import characterise as C
+from arh.logic import CellLogic, Expression, LogicError
+
+ROOT = Path(__file__).resolve().parent.parent
+TYP = ROOT / "lib" / "arh_typ_1p20V_25C.lib"
+
+
+def figures(delay, slew=0.1, energy=0.01):
+    return {"delay": delay, "slew": slew, "energy": energy}
+
+
+# side states and senses
+
+def test_side_states_of_aoi22_b1():
+    logic = CellLogic("arh_aoi22_1")
+    sides = logic.side_states("B1")
+    assert sides == [{"A1": 0, "A2": 0, "B2": 1}, {"A1": 0, "A2": 1, "B2": 1}, {"A1": 1, "A2": 0, "B2": 1}]
+    assert logic.sense("B1") == "negative_unate"
+
+
+def test_oai211_c1_needs_one_a_high():
+    assert len(CellLogic("arh_oai211_1").side_states("C1")) == 3
+
+
+@pytest.mark.parametrize("text", ["!(A&B", "A B", "A & & B", "A $ B", ""])
+def test_garbled_function_fails(text):
+    with pytest.raises(LogicError):
+        Expression(text)({"A": 1, "B": 0})
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(LogicError, match="not found"):
+        CellLogic("arh_inv_2", cdl_path=tmp_path / "none.cdl")
+
+
+# screen and merge
+
+def two_states(first_slow_at_start):
+    """Two made-up states: one slower at the small points, the other at the large ones."""
+    early, late = ("a", "b") if first_slow_at_start else ("b", "a")
+    tables = {early: {}, late: {}}
+    for row in range(7):
+        for column in range(7):
+            for edge in ("rise", "fall"):
+                key = (row, column, edge)
+                tables[early][key] = figures(1.0 + 0.01 * (row + column), slew=0.2, energy=0.02)
+                tables[late][key] = figures(0.955 + 0.02 * (row + column), slew=0.3, energy=0.03)
+    return tables
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_merge_keeps_the_slowest_state_at_each_point(order):
+    tables = two_states(order == 0)
+    if order:
+        tables = dict(reversed(list(tables.items())))
+    merged = C.merge_tables(tables)
+    for (row, column, edge), value in merged.items():
+        early = 1.0 + 0.01 * (row + column)
+        late = 0.955 + 0.02 * (row + column)
+        assert value["delay"] == max(early, late)
+        # slew and energy come from the state with the larger delay
+        assert value["slew"] == (0.2 if early >= late else 0.3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_screen_takes_both_states_when_each_wins_somewhere(order):
+    tables = two_states(order == 0)
+    points = {state: {key: value for key, value in table.items() if key[:2] in C.SCREEN_POINTS}
+              for state, table in tables.items()}
+    if order:
+        points = dict(reversed(list(points.items())))
+    assert C.screen_winners(points) == ["a", "b"]
+
+
+@pytest.mark.parametrize("margin, winners", [(0.004, ["a"]), (0.006, ["a", "b"])])
+def test_screen_tie_limit(margin, winners):
+    points = {"a": {}, "b": {}}
+    for row, column in C.SCREEN_POINTS:
+        for edge in ("rise", "fall"):
+            points["a"][(row, column, edge)] = figures(1.0)
+            points["b"][(row, column, edge)] = figures(0.9)
+    points["b"][(6, 6, "rise")] = figures(1.0 + margin)
+    assert C.screen_winners(points) == winners
+
+
+def test_screen_with_a_missing_point_fails():
+    points = {"a": {(0, 0, "rise"): figures(1.0)}, "b": {}}
+    with pytest.raises(C.CharacteriseError, match="missing"):
+        C.screen_winners(points)
+
+
+# ngspice output
+
+def run_folder(tmp_path, text, done=True):
+    (tmp_path / "ngspice.out").write_text(text)
+    if done:
+        (tmp_path / "done").touch()
+    return tmp_path
+
+
+def test_results_are_read(tmp_path):
+    folder = run_folder(tmp_path, "Note: something\nRESULT delay_0 1.5E-10\nRESULT slew_0 2e-11\n")
+    assert C.read_results(folder, ["delay_0", "slew_0"]) == {"delay_0": 1.5e-10, "slew_0": 2e-11}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("RESULT delay_0 $&delay_0\n", "not a number"),
+    ("RESULT delay_0\n", "cannot read"),
+    ("RESULT slew_0 1e-11\n", "no value for delay_0"),
+    ("RESULT delay_0 1e-10\nError: measure  yend_0  find(AT) : out of interval\n", "ngspice reported"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n", "ngspice reported"),
+])
+def test_bad_ngspice_output_fails(tmp_path, text, message):
+    with pytest.raises(C.CharacteriseError, match=message):
+        C.read_results(run_folder(tmp_path, text), ["delay_0"])
+
+
+def test_unfinished_run_fails(tmp_path):
+    with pytest.raises(C.CharacteriseError, match="did not finish"):
+        C.read_results(run_folder(tmp_path, "RESULT delay_0 1e-10\n", done=False), ["delay_0"])
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(C.CharacteriseError, match="not found"):
+        C.Characteriser("typ_1p20V_25C", tmp_path / "runs", tmp_path, ["arh_inv_2"])
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(C.CharacteriseError, match="unknown corner"):
+        C.Characteriser("nokit_corner", tmp_path / "runs", ROOT / "build" / "extracted", ["arh_inv_2"])
+
+
+@pytest.mark.parametrize("end, switched", [(0.89, False), (0.91, True)])
+def test_switched_limit(tmp_path, end, switched):
+    characteriser = C.Characteriser("typ_1p20V_25C", tmp_path, ROOT / "build" / "extracted", ["arh_inv_2"])
+    copy = C.Copy("-.00.fall", "A", {}, "fall", C.TRANSITIONS[0], 0.001)
+    deck = C.Deck("probe", "arh_inv_2", "sweep", [copy], results={"yend_0": end * 1.2})
+    assert characteriser.switched(deck) is switched
+
+
+# the screen against a sweep of every state, on ngspice
+
+def liberty_tables(path, cell, pin):
+    library = parse_liberty(path.read_text())
+    group = [g for g in library.get_groups("cell") if str(g.args[0]).strip('"') == cell][0]
+    output = [p for p in group.get_groups("pin") if str(p.args[0]).strip('"') == "Y"][0]
+    timing = [t for t in output.get_groups("timing") if str(t["related_pin"]).strip('"') == pin][0]
+    tables = {}
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        rows = timing.get_group(name).get_attributes("values")[0]
+        tables[name] = [[float(v) for v in str(row).strip('"').split(",")] for row in rows]
+    return tables
+
+
+def test_screened_b1_arc_of_aoi22_equals_a_sweep_of_every_state(tmp_path):
+    # the states that the screen picks are swept in the same decks as for the committed Liberty, so sweeping only
+    # the states it left out completes the full sweep
+    characteriser = C.Characteriser("typ_1p20V_25C", tmp_path, ROOT / "build" / "extracted", ["arh_aoi22_1"],
+                                    jobs=os.cpu_count() or 1, log=lambda text: None)
+    library = characteriser.characterise(pins={"arh_aoi22_1": ["B1"]}, sweep_states="left_out")
+    arc = library["arh_aoi22_1"]["arcs"]["B1"]
+    assert len(arc["states"]) == 3 and arc["swept"], "the screen left no state out, so nothing is compared"
+    left_out = arc["tables"]
+    screened = liberty_tables(TYP, "arh_aoi22_1", "B1")
+    worst = 0.0
+    for name, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
+        for row in range(7):
+            for column in range(7):
+                full = max(screened[name][row][column], left_out[(row, column, edge)]["delay"])
+                worst = max(worst, (full - screened[name][row][column]) / full)
+    print(f"screened states {arc['winners']}, left out {arc['swept']}, largest shortfall {worst:.3%}")
+    assert worst <= 0.01, f"the screened table is {worst:.2%} faster than a sweep of every state"
