@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library was given, with its requirements, to reviewers who had no part in it, and each of them worked concrete failing cases through it. They did so by reading and by short runs: ngspice on the kit's schematic netlists, a probe cell from the band table in the kit's DRC, abstract double-height cells through the flow, a probe inverter through ``signoff run`` and a four-input NAND wired in Metal1 only. Two more cases came from a second reading of the plan (issue 3, "Cases from a second review of the plan"), listed below as I3.1 and I3.2, and every row gives the state as of issue 6 (the template, the six central cells and the hardening check).
+The plan of the library was given, with its requirements, to reviewers who had no part in it, and each of them worked concrete failing cases through it. They did so by reading and by short runs: ngspice on the kit's schematic netlists, a probe cell from the band table in the kit's DRC, abstract double-height cells through the flow, a probe inverter through ``signoff run`` and a four-input NAND wired in Metal1 only. Two more cases came from a second reading of the plan (issue 3, "Cases from a second review of the plan"), listed below as I3.1 and I3.2, and every row gives the state as of issue 7 (the template, the six central cells, the hardening check and characterisation at both corners).
 
 .. list-table::
    :header-rows: 1
@@ -52,15 +52,15 @@ The plan of the library was given, with its requirements, to reviewers who had n
    * - 7
      - Characterising every arc at every side state takes 152 decks of 49 copies over two corners. At the measured 15 to 170 s a deck, that is 19 to 62 minutes on 2 cores, far over the budget.
      - high
-     - Side states are screened at three table points, and only the slowest is swept in full (every winner where the three points disagree). A deck holds one transition row of seven loads, and its stop time follows the transition.
-     - Later, with characterisation (issue 7). The stage times measured so far are recorded in CI stage times.
-     - fixed in plan, later issue
+     - Side states are screened at three table points, and only the slowest is swept in full (every winner where the three points disagree). A deck holds one transition row of seven loads, and its stop time follows the transition. As built (``arh/characterise.py``), a state within 0.5 % of one already picked adds no sweep, an arc with one side state runs only the two corner points, and a sweep deck holds 14 copies that are expected to end at about the same time rather than one row, so small loads do not wait for the largest. Each deck runs until every output is past 90 % of its swing, by the screen's prediction, and is run again longer where one is not.
+     - ``tests/test_characterise.py::test_screened_b1_arc_of_aoi22_equals_a_sweep_of_every_state`` sweeps the side state of the B1 arc of arh_aoi22_1 that the screen left out (one of three) and finds it nowhere slower than the committed table, against a limit of 1 %. ``test_merge_keeps_the_slowest_state_at_each_point`` and ``test_screen_takes_both_states_when_each_wins_somewhere`` give two made-up states whose slowest changes across the table, in both orders, and ``test_screen_tie_limit`` puts a state 0.4 % and 0.6 % slower. The CI run recorded in CI stage times characterised six cells at both corners in 568 s on 2 cores (227 decks per corner), within the budget of 10 minutes. The test on the C1 arc of arh_aoi221_1 (nine side states) waits for that cell and stands on signoff/pending, and the other six cells will need the stage to get cheaper again.
+     - fixed, tested; the aoi221 case on signoff/pending
    * - 8
      - The first CI budget came to 55 of 60 minutes before the costs of cases 6 and 7 were counted, with no room left for DRC, LVS, the arcs check and the planted faults.
      - medium
      - The stage budgets add up to 50 minutes on 2 cores, and the measured time of each stage is recorded. A stage over its budget is made cheaper and stays in CI.
-     - Later, in issue 7. The stage times measured so far are recorded in CI stage times.
-     - fixed in plan, later issue
+     - .ci/run prints the time of every stage, and CI stage times records them. With the six central cells characterised, the whole run took 763 s on 2 cores: 568 s for characterisation (budget 600 s), 123 s for install and unit tests (budget 180 s) and 65 s for sign-off (budget 600 s). The routed blocks and the single-event study are not built yet.
+     - fixed, measured; later stages not built
    * - 9
      - The arh map of the comparator can pick up unhardened kit buffers from port buffering, from Yosys and from the repair steps. They keep the function and route clean, so no row would notice. Kit cells place their drains 0.21 to 0.28 um from their edges, so HR.1 cannot hold beside a kit logic cell.
      - high
@@ -101,8 +101,8 @@ The plan of the library was given, with its requirements, to reviewers who had n
      - Characterisation of the probe stopped with "Timestep too small" at a ramp corner, with a largest step of 2 ps and reltol 1e-4.
      - medium
      - The largest step is 5 ps, which moves the smallest delays by less than 1 ps.
-     - Later, with characterisation (issue 7). The stage times measured so far are recorded in CI stage times.
-     - fixed in plan, later issue
+     - Every deck of ``arh/characterise.py`` sets a largest step of 5 ps (``MAX_STEP_PS``) with ngspice's default tolerances, and a deck whose output holds an ngspice error such as "Timestep too small" stops the characterisation (``tests/test_characterise.py::test_bad_ngspice_output_fails``). Both corners of the six central cells ran in CI with no such error (454 decks), and the arcs check of ``signoff run`` found every delay and slew table it simulated within 0.7 % of its own ngspice run (104 delay and slew items).
+     - fixed, tested
    * - 16
      - In the Metal1-only NAND4 probe the output pin bar fell at x = 3.36 um, halfway between two Metal2 tracks, and had no on-grid via point. Long Metal1 beside the 0.44 um rails also came 0.18 um from them, against 0.22 um of M1.e.
      - medium

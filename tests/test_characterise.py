@@ -176,3 +176,27 @@ def test_screened_b1_arc_of_aoi22_equals_a_sweep_of_every_state(tmp_path):
                 worst = max(worst, (full - screened[name][row][column]) / full)
     print(f"screened states {arc['winners']}, left out {arc['swept']}, largest shortfall {worst:.3%}")
     assert worst <= 0.01, f"the screened table is {worst:.2%} faster than a sweep of every state"
+
+
+@pytest.mark.parametrize("switch_on_run, runs", [(C.ATTEMPTS, C.ATTEMPTS), (C.ATTEMPTS + 1, None)])
+def test_runs_are_repeated_longer_up_to_the_limit(tmp_path, switch_on_run, runs):
+    characteriser = C.Characteriser("typ_1p20V_25C", tmp_path, ROOT / "build" / "extracted", ["arh_inv_2"])
+    # a rising input, so the output falls
+    copy = C.Copy("-.66.rise", "A", {}, "rise", C.TRANSITIONS[-1], 0.6)
+    deck = C.Deck("probe", "arh_inv_2", "sweep", [copy], tail_ns=1.0)
+    tails = []
+
+    def run(decks):
+        tails.append(deck.tail_ns)
+        # the output falls past 90 % of its swing only on the given run
+        deck.results = {"yend_0": 0.0 if len(tails) == switch_on_run else 0.6}
+
+    characteriser.run = run
+    if runs is None:
+        with pytest.raises(C.CharacteriseError, match="has not switched"):
+            characteriser.run_until_switched([deck])
+        assert len(tails) == C.ATTEMPTS
+    else:
+        characteriser.run_until_switched([deck])
+        assert len(tails) == runs
+    assert tails[:3] == [1.0, 2.0, 4.0][:len(tails)]

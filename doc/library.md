@@ -71,6 +71,25 @@ The check prints one line per violation with the rule, the placement, the nets a
 
 tests/cases/two_net.py draws the HR.1 test layout: two stage outputs whose drains are exactly 1.000 um apart in both bands, 0.70 um from the edges. tests/test_hardening.py puts each rule one 5 nm step past its limit from either side and holds it at the limit, and tests/faults holds three planted faults that signoff runs: drain B of the test layout moved 5 nm closer (HR.1 alone), and the ptap ring of arh_inv_2 cut on its inner upper side and on its vertical side next to the cell edge (HR.4 alone).
 
+## Timing and power views
+
+Every drawn cell has Liberty at two corners, named like the kit's own libraries so that our tables sit beside sg13g2_stdcell's. lib/ holds the committed copies and sign-off rebuilds and compares them.
+
+| corner | process | VDD | temperature | Liberty |
+|---|---|---|---|---|
+| typ_1p20V_25C | tt | 1.20 V | 25 C | lib/arh_typ_1p20V_25C.lib |
+| slow_1p08V_125C | ss | 1.08 V | 125 C | lib/arh_slow_1p08V_125C.lib |
+
+arh/characterise.py runs ngspice on the netlist that `signoff extract` writes, which is the netlist that sign-off simulates again, with the kit's models (cornerMOSlv.lib) and the kit's .spiceinit copied into each run folder. Tables are 7 by 7 on the kit's index values: input transition 0.0186 to 2.5074 ns, and load 0.001 to 0.3 pF for the _1 cells or 0.001 to 0.6 pF for arh_inv_2, as for the near kit cell. Delays are taken at 50 % and slews from 20 to 80 %. The input is a straight ramp whose 20 to 80 % time is the index value, and the largest time step is 5 ps. Each cell also gets the input capacitance of every pin (charge over swing, rise and fall), the leakage of every input state (the power of all sources, so the gate leakage of high inputs counts), and rise and fall internal energy per arc (the energy from the supplies, less leakage and, for a rising output, the charge that went into the load).
+
+Each timing table holds the slowest side state of its arc, because the tables carry no `when`. A side state is a setting of the other inputs in which the pin switches the output (three for the B1 arc of arh_aoi22_1, with B2 high and A1 & A2 low). The characteriser first screens every side state at three table points (the smallest, middle and largest transition and load) and sweeps the full table for each state that has the largest delay at some screened point and edge. A state that beats the states already picked by no more than 0.5 % adds no sweep. At every point the table then takes the delay of the slowest swept state, with its slew and energy. For an arc with one side state only the two corner points are run. The internal energy is therefore that of the slowest state, which can exceed the energy of another state. For the B1 arc of arh_aoi21_1 at the slow corner the table gives 15.2 fJ for rise plus fall at the first table point, where sign-off's own ngspice run of the arc found 11.8 fJ (the arcs item arh_aoi21_1/slow_1p08V_125C/energy/Y of `signoff run` on the commit that added the characteriser). Sign-off allows a factor of 1.35 there.
+
+The runs are spread over the cores by make. Each deck runs in its own folder with one ngspice thread and holds 14 independent copies of the cell, each with its own VDD source and output load. The sweep of one side state is 98 copies (49 points, two edges), sorted by the time each output is expected to need and cut into seven decks of 14, so that a deck of small loads is not held open by a large one. The expected time comes from the screen: the time past the ramp that the output needed to pass 90 % of its swing at the slowest point, and 1.5 slews there for a fast ramp, with a fifth more as margin. A deck in which an output has not passed 90 % by the end is run again with twice the time, at most three times, and the characteriser then stops with an error. It also stops on a missing netlist, an ngspice error or a failed measurement.
+
+arh/verilog.py writes verilog/NAME.v from the typical Liberty: the function as a continuous assignment and one specify path per input, whose rise and fall delays are the cell_rise and cell_fall entries at the middle point of the table (0.3294 ns and the fourth load). arh/kitcompare.py writes doc/kit_compare.md, which sets each cell beside its near kit cell at that point, reading the kit's figures from its own Liberty with the liberty-parser package.
+
+`make` builds the views in build/, and `make update` copies the rebuilt LEF, Liberty, Verilog and tables over the committed ones after a change to a layout or to the characteriser.
+
 ## Comparator flow
 
 The demonstrator block, pecmp8, is an 8-bit comparator after Huang and Wang, "High-Performance and Power-Efficient CMOS Comparators" (IEEE JSSC, February 2003, Section IV). It is mapped once onto arh cells and once onto sg13g2_stdcell alone.
