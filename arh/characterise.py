@@ -36,7 +36,10 @@ LOADS = {
     2: (0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6),
 }
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-SCREEN_POINTS = ((0, 0), (3, 3), (6, 6))
+# the four corners of the table and its middle; an arc with one side state runs only the first and last, which
+# predict how long each sweep copy must run
+SCREEN_POINTS = ((0, 0), (0, 6), (3, 3), (6, 0), (6, 6))
+TAIL_POINTS = ((0, 0), (6, 6))
 # a screened state that is slower than those already swept by less than this adds no sweep
 TIE = 0.005
 
@@ -319,8 +322,7 @@ class Characteriser:
                                           tail_ns=self.first_tail(cell, loads(cell)[0])))
             for pin in (pins or {}).get(cell, logic.inputs):
                 sides = logic.side_states(pin)
-                # one side state needs no screen, only the two corner points that set the sweep decks' lengths
-                points = SCREEN_POINTS if len(sides) > 1 else (SCREEN_POINTS[0], SCREEN_POINTS[-1])
+                points = SCREEN_POINTS if len(sides) > 1 else TAIL_POINTS
                 for row, column in points:
                     copies = [Copy(f"{bits(side)}.{row}{column}.{edge}", pin, side, edge,
                                    TRANSITIONS[row], loads(cell)[column])
@@ -347,7 +349,7 @@ class Characteriser:
         screens = {}
         for deck in screen_decks:
             screens.setdefault((deck.cell, deck.copies[0].pin), []).append(deck)
-        sweep_decks = []
+        sweeps = {}
         for (cell, pin), decks in screens.items():
             logic = self.logic[cell]
             points = {}
@@ -359,11 +361,15 @@ class Characteriser:
                     points.setdefault(bits(copy.side), {})[key] = figures
             winners = screen_winners(points)
             sides = {bits(side): side for side in logic.side_states(pin)}
-            swept = winners if sweep_states == "winners" else [state for state in sides if state not in winners]
+            every = [(state, output) for state in sides for output in ("fall", "rise")]
+            swept = winners if sweep_states == "winners" else [pair for pair in every if pair not in winners]
             library[cell]["arcs"][pin] = {"sense": logic.sense(pin), "screen": points, "winners": winners,
                                           "states": list(sides), "swept": swept}
-            for state in swept:
-                sweep_decks += sweep(decks, state, sides[state], loads(cell))
+            for state, output in swept:
+                edge = self.input_edge(logic, pin, sides[state], output)
+                tails = tail_model(decks, loads(cell), state)
+                sweeps.setdefault(cell, []).append((pin, state, sides[state], edge, tails))
+        sweep_decks = [deck for cell, plan in sweeps.items() for deck in sweep(cell, plan, loads(cell))]
         self.run_until_switched(sweep_decks)
 
         tables = {}
@@ -375,12 +381,20 @@ class Characteriser:
                 state = copy.tag.split(".")[0]
                 tables.setdefault((deck.cell, copy.pin), {}).setdefault(state, {})[(row, column, figures["output"])] = figures
         for (cell, pin), by_state in tables.items():
-            library[cell]["arcs"][pin]["tables"] = merge_tables(by_state)
+            library[cell]["arcs"][pin]["swept_tables"] = by_state
+            if sweep_states == "winners":
+                library[cell]["arcs"][pin]["tables"] = merge_tables(by_state)
 
         elapsed = time.time() - started
         self.log(f"characterised {len(self.logic)} cells at {self.corner.name} in {elapsed:.0f} s "
                  f"with {self.decks_run} ngspice decks on {self.jobs} jobs")
         return library
+
+    def input_edge(self, logic, pin, side, output):
+        for edge in ("rise", "fall"):
+            if self.output_edge(logic, Copy("", pin, side, edge)) == output:
+                return edge
+        raise CharacteriseError(f"{logic.name}: no edge of {pin} gives an output {output} in {side}")
 
     def first_tail(self, cell, load):
         # a first guess of the time an output needs after the ramp; short runs are repeated longer
@@ -416,24 +430,24 @@ def tail_model(screens, grid, state):
     return tails
 
 
-def sweep(screens, state, side, grid):
-    """Decks that sweep one side state over the whole table, each of ROW_COPIES copies that end at about the same time.
+def sweep(cell, plan, grid):
+    """Decks of about ROW_COPIES copies that sweep every planned arc, side state and edge of one cell.
 
-    Copies are sorted by their predicted end, so a deck of small loads is not held open by a large one."""
-    tails = tail_model(screens, grid, state)
-    pin, cell = screens[0].copies[0].pin, screens[0].cell
+    plan lists (pin, state, side, input edge, predicted tails). The copies of all of them are sorted by their
+    predicted end and cut into decks, so that a deck of small loads is not held open by a large one."""
     copies = []
-    for row, transition in enumerate(TRANSITIONS):
-        for column, load in enumerate(grid):
-            for edge in ("rise", "fall"):
+    for pin, state, side, edge, tails in plan:
+        for row, transition in enumerate(TRANSITIONS):
+            for column, load in enumerate(grid):
                 end = ramp_ns(transition) + tails[(row, column)]
                 copies.append((end, Copy(f"{state}.{row}{column}.{edge}", pin, side, edge, transition, load)))
-    copies.sort(key=lambda item: (item[0], item[1].tag))
+    copies.sort(key=lambda item: (item[0], item[1].pin, item[1].tag))
+    count = -(-len(copies) // ROW_COPIES)
     decks = []
-    for start in range(0, len(copies), ROW_COPIES):
-        batch = copies[start:start + ROW_COPIES]
+    for index in range(count):
+        batch = copies[index * len(copies) // count:(index + 1) * len(copies) // count]
         longest_ramp = max(ramp_ns(copy.transition) for _, copy in batch)
-        decks.append(Deck(f"{cell}.{pin}.{state}.d{len(decks)}", cell, "sweep", [copy for _, copy in batch],
+        decks.append(Deck(f"{cell}.sweep{index}", cell, "sweep", [copy for _, copy in batch],
                           tail_ns=max(end for end, _ in batch) - longest_ramp))
     return decks
 
@@ -488,43 +502,59 @@ def read_results(folder, names):
     return results
 
 
-def slowest_state(by_state, key):
-    """The state whose delay at one point and output edge is the largest; ties go to the last state name."""
+def slowest_state(by_state, key, every_state=True):
+    """The state whose delay at one point and output edge is the largest; ties go to the last state name.
+
+    With every_state, each state must hold the point; otherwise the states that hold it are compared."""
     entries = {state: figures[key] for state, figures in by_state.items() if key in figures}
-    if len(entries) != len(by_state):
+    if not entries or (every_state and len(entries) != len(by_state)):
         raise CharacteriseError(f"point {key} is missing for states {sorted(set(by_state) - set(entries))}")
     return max(entries, key=lambda state: (entries[state]["delay"], state))
 
 
 def screen_winners(points):
-    """States to sweep in full: every state that has the largest delay at some screened point and output edge.
+    """(state, output edge) pairs to sweep in full: for each output edge, every state that has the largest delay
+    at some screened point.
 
     States are taken in the order of the points they win. A state joins only where it is more than TIE slower
-    than every state already taken, so near ties add no sweep.
+    than every state already taken for that edge, so near ties add no sweep.
     points maps state -> {(row, column, output edge): {"delay", "slew", "energy"}}."""
     if not points:
         raise CharacteriseError("the screen has no states")
     keys = sorted(set.union(*(set(figures) for figures in points.values())))
-    wins = {}
-    for key in keys:
-        wins.setdefault(slowest_state(points, key), []).append(key)
     winners = []
-    for state in sorted(wins, key=lambda state: (-len(wins[state]), state)):
-        if not winners or any(points[state][key]["delay"] > (1 + TIE) * max(points[other][key]["delay"]
-                                                                           for other in winners)
-                              for key in wins[state]):
-            winners.append(state)
+    for output in ("fall", "rise"):
+        wins = {}
+        for key in keys:
+            if key[2] == output:
+                wins.setdefault(slowest_state(points, key), []).append(key)
+        if not wins:
+            raise CharacteriseError(f"the screen has no {output} point")
+        taken = []
+        for state in sorted(wins, key=lambda state: (-len(wins[state]), state)):
+            if not taken or any(points[state][key]["delay"] > (1 + TIE) * max(points[other][key]["delay"]
+                                                                              for other in taken)
+                                for key in wins[state]):
+                taken.append(state)
+        winners += [(state, output) for state in taken]
     return sorted(winners)
 
 
 def merge_tables(by_state):
-    """At each point and output edge, the delay, slew and energy of the state with the largest delay.
+    """At each point and output edge, the delay, slew and energy of the swept state with the largest delay.
 
-    by_state maps state -> {(row, column, output edge): {"delay", "slew", "energy"}}."""
+    by_state maps state -> {(row, column, output edge): {"delay", "slew", "energy"}}. A state may be swept for one
+    output edge only, but then over the whole table, and every point of both edges needs a state."""
     if not by_state:
         raise CharacteriseError("no swept state to merge")
-    keys = set.union(*(set(figures) for figures in by_state.values()))
-    return {key: dict(by_state[slowest_state(by_state, key)][key]) for key in keys}
+    size = len(TRANSITIONS)
+    for state, figures in by_state.items():
+        for output in {key[2] for key in figures}:
+            held = sum(1 for key in figures if key[2] == output)
+            if held != size * size:
+                raise CharacteriseError(f"state {state} holds {held} of the {size * size} {output} points")
+    keys = [(row, column, output) for output in ("fall", "rise") for row in range(size) for column in range(size)]
+    return {key: dict(by_state[slowest_state(by_state, key, every_state=False)][key]) for key in keys}
 
 
 # Liberty

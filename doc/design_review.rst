@@ -52,9 +52,9 @@ The plan of the library was given, with its requirements, to reviewers who had n
    * - 7
      - Characterising every arc at every side state takes 152 decks of 49 copies over two corners. At the measured 15 to 170 s a deck, that is 19 to 62 minutes on 2 cores, far over the budget.
      - high
-     - Side states are screened at three table points, and only the slowest is swept in full (every winner where the three points disagree). A deck holds one transition row of seven loads, and its stop time follows the transition. As built (``arh/characterise.py``), a state within 0.5 % of one already picked adds no sweep, an arc with one side state runs only the two corner points, and a sweep deck holds 14 copies that are expected to end at about the same time rather than one row, so small loads do not wait for the largest. Each deck runs until every output is past 90 % of its swing, by the screen's prediction, and is run again longer where one is not.
-     - ``tests/test_characterise.py::test_screened_b1_arc_of_aoi22_equals_a_sweep_of_every_state`` sweeps the side state of the B1 arc of arh_aoi22_1 that the screen left out (one of three) and finds it nowhere slower than the committed table, against a limit of 1 %. ``test_merge_keeps_the_slowest_state_at_each_point`` and ``test_screen_takes_both_states_when_each_wins_somewhere`` give two made-up states whose slowest changes across the table, in both orders, and ``test_screen_tie_limit`` puts a state 0.4 % and 0.6 % slower. The CI run recorded in CI stage times characterised six cells at both corners in 568 s on 2 cores (227 decks per corner), within the budget of 10 minutes. The test on the C1 arc of arh_aoi221_1 (nine side states) waits for that cell and stands on signoff/pending, and the other six cells will need the stage to get cheaper again.
-     - fixed, tested; the aoi221 case on signoff/pending
+     - Side states are screened at a few table points, and only the slowest is swept in full (every winner where the points disagree). As built (``arh/characterise.py``, after the review of the change below), the screen runs the four corners and the middle of the table, each output edge is swept only for the states that win one of its points, a state within 0.5 % of one already picked adds no sweep, and an arc with one side state runs only the two points that predict how long its sweep must run. A deck holds about 14 copies that are expected to end at about the same time rather than one transition row, so small loads do not wait for the largest. Each deck runs until every output is past 90 % of its swing, by the screen's prediction, and is run again longer where one is not.
+     - ``tests/test_characterise.py::test_screened_arc_equals_a_sweep_of_every_state`` sweeps the pairs of side state and edge that the screen left out on the A1 arc of arh_aoi22_1 (both corners) and the B1 arc of arh_aoi21_1 (typical), and compares delays and slews with the committed tables against a limit of 1 %. It found no difference. ``test_merge_keeps_the_slowest_state_at_each_point`` and ``test_screen_takes_both_states_when_each_wins_somewhere`` give two made-up states whose slowest changes across the table, in both orders, and ``test_screen_tie_limit`` puts a state 0.4 % and 0.6 % slower. CI stage times records the stage's time on 2 cores. No drawn arc has four side states, so the test on the C1 arc of arh_aoi221_1 (nine) waits for that cell and stands on signoff/pending, and twelve cells will need the stage to get cheaper again (R7.6 below).
+     - fixed, tested; the aoi221 case and the twelve-cell budget on signoff/pending
    * - 8
      - The first CI budget came to 55 of 60 minutes before the costs of cases 6 and 7 were counted, with no room left for DRC, LVS, the arcs check and the planted faults.
      - medium

@@ -75,10 +75,13 @@ def test_screen_takes_both_states_when_each_wins_somewhere(order):
               for state, table in tables.items()}
     if order:
         points = dict(reversed(list(points.items())))
-    assert C.screen_winners(points) == ["a", "b"]
+    assert C.screen_winners(points) == [("a", "fall"), ("a", "rise"), ("b", "fall"), ("b", "rise")]
 
 
-@pytest.mark.parametrize("margin, winners", [(0.004, ["a"]), (0.006, ["a", "b"])])
+@pytest.mark.parametrize("margin, winners", [
+    (0.004, [("a", "fall"), ("a", "rise")]),
+    (0.006, [("a", "fall"), ("a", "rise"), ("b", "rise")]),
+])
 def test_screen_tie_limit(margin, winners):
     points = {"a": {}, "b": {}}
     for row, column in C.SCREEN_POINTS:
@@ -89,10 +92,49 @@ def test_screen_tie_limit(margin, winners):
     assert C.screen_winners(points) == winners
 
 
+def test_merge_takes_each_edge_from_its_own_states():
+    tables = two_states(True)
+    tables["a"] = {key: value for key, value in tables["a"].items() if key[2] == "rise"}
+    tables["b"] = {key: value for key, value in tables["b"].items() if key[2] == "fall"}
+    merged = C.merge_tables(tables)
+    assert merged[(0, 0, "rise")]["delay"] == 1.0 and merged[(0, 0, "fall")]["delay"] == 0.955
+
+
+def test_merge_with_an_edge_swept_by_no_state_fails():
+    tables = two_states(True)
+    tables = {state: {key: value for key, value in table.items() if key[2] == "rise"}
+              for state, table in tables.items()}
+    with pytest.raises(C.CharacteriseError, match="missing"):
+        C.merge_tables(tables)
+
+
+def test_merge_with_a_short_sweep_fails():
+    tables = two_states(True)
+    del tables["b"][(3, 3, "fall")]
+    with pytest.raises(C.CharacteriseError, match="holds 48 of the 49 fall points"):
+        C.merge_tables(tables)
+
+
 def test_screen_with_a_missing_point_fails():
-    points = {"a": {(0, 0, "rise"): figures(1.0)}, "b": {}}
+    points = {"a": {(0, 0, "rise"): figures(1.0), (0, 0, "fall"): figures(1.0)}, "b": {(0, 0, "rise"): figures(0.9)}}
     with pytest.raises(C.CharacteriseError, match="missing"):
         C.screen_winners(points)
+
+
+@pytest.mark.parametrize("done_before_ramp_end", [True, False])
+def test_predicted_tails_are_positive(done_before_ramp_end):
+    grid = C.LOADS[1]
+    copies = [C.Copy("x.00.rise", "A", {}, "rise", C.TRANSITIONS[0], grid[0]),
+              C.Copy("x.66.rise", "A", {}, "rise", C.TRANSITIONS[-1], grid[-1])]
+    slow_end = C.START_NS + C.ramp_ns(C.TRANSITIONS[-1]) + (-0.448 if done_before_ramp_end else 0.2)
+    results = {"done_0": (C.START_NS + C.ramp_ns(C.TRANSITIONS[0]) + 0.05) * 1e-9, "slew_0": 0.02e-9,
+               "done_1": slow_end * 1e-9, "slew_1": 1.0e-9}
+    tails = C.tail_model([C.Deck("screen", "arh_inv_2", "screen", copies, results=results)], grid, "-")
+    assert min(tails.values()) >= 0.03
+    # the fast ramp into the largest load takes 1.2 times 1.5 slews, plus 0.03 ns
+    assert tails[(0, 6)] == pytest.approx(1.2 * (0.05 + (1.5 * (1 - C.TRANSITIONS[0] / C.TRANSITIONS[-1]) +
+                                                        (0.0 if done_before_ramp_end else 0.2) *
+                                                        C.TRANSITIONS[0] / C.TRANSITIONS[-1] - 0.05)) + 0.03)
 
 
 # ngspice output
@@ -158,24 +200,34 @@ def liberty_tables(path, cell, pin):
     return tables
 
 
-def test_screened_b1_arc_of_aoi22_equals_a_sweep_of_every_state(tmp_path):
-    # the states that the screen picks are swept in the same decks as for the committed Liberty, so sweeping only
-    # the states it left out completes the full sweep
-    characteriser = C.Characteriser("typ_1p20V_25C", tmp_path, ROOT / "build" / "extracted", ["arh_aoi22_1"],
+@pytest.mark.parametrize("cell, pin, corner", [
+    ("arh_aoi22_1", "A1", "typ_1p20V_25C"),
+    ("arh_aoi22_1", "A1", "slow_1p08V_125C"),
+    ("arh_aoi21_1", "B1", "typ_1p20V_25C"),
+])
+def test_screened_arc_equals_a_sweep_of_every_state(tmp_path, cell, pin, corner):
+    # the pairs of side state and edge that the screen picks are swept as for the committed Liberty, so sweeping
+    # only the pairs it left out completes the full sweep
+    characteriser = C.Characteriser(corner, tmp_path, ROOT / "build" / "extracted", [cell],
                                     jobs=os.cpu_count() or 1, log=lambda text: None)
-    library = characteriser.characterise(pins={"arh_aoi22_1": ["B1"]}, sweep_states="left_out")
-    arc = library["arh_aoi22_1"]["arcs"]["B1"]
-    assert len(arc["states"]) == 3 and arc["swept"], "the screen left no state out, so nothing is compared"
-    left_out = arc["tables"]
-    screened = liberty_tables(TYP, "arh_aoi22_1", "B1")
-    worst = 0.0
-    for name, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
-        for row in range(7):
-            for column in range(7):
-                full = max(screened[name][row][column], left_out[(row, column, edge)]["delay"])
-                worst = max(worst, (full - screened[name][row][column]) / full)
-    print(f"screened states {arc['winners']}, left out {arc['swept']}, largest shortfall {worst:.3%}")
-    assert worst <= 0.01, f"the screened table is {worst:.2%} faster than a sweep of every state"
+    library = characteriser.characterise(pins={cell: [pin]}, sweep_states="left_out")
+    arc = library[cell]["arcs"][pin]
+    assert len(arc["states"]) == 3
+    screened = liberty_tables(ROOT / "lib" / f"arh_{corner}.lib", cell, pin)
+    worst, where = 0.0, None
+    for state, table in arc.get("swept_tables", {}).items():
+        for (row, column, output), figures in table.items():
+            delay = screened[f"cell_{output}"][row][column]
+            slew = screened[f"{output}_transition"][row][column]
+            if figures["delay"] > delay:
+                # a full sweep takes the slower state's delay and that state's slew
+                for value, full in ((delay, figures["delay"]), (slew, figures["slew"])):
+                    difference = abs(full - value) / full
+                    if difference > worst:
+                        worst, where = difference, (state, row, column, output)
+    print(f"{cell} {pin} {corner}: swept {arc['winners']}, left out {arc['swept']}, "
+          f"largest difference {worst:.3%} at {where}")
+    assert worst <= 0.01, f"the screened table differs from a sweep of every state by {worst:.2%} at {where}"
 
 
 @pytest.mark.parametrize("switch_on_run, runs", [(C.ATTEMPTS, C.ATTEMPTS), (C.ATTEMPTS + 1, None)])

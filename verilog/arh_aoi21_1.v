@@ -11,7 +11,7 @@ module arh_aoi21_1 (Y, A1, A2, B1);
     // cell_rise and cell_fall at 0.3294 ns input transition and 0.0648 pF load
     (A1 => Y) = (0.276283, 0.258238);
     (A2 => Y) = (0.270225, 0.264413);
-    (B1 => Y) = (0.282658, 0.205587);
+    (B1 => Y) = (0.282658, 0.205588);
   endspecify
 endmodule
 `endcelldefine

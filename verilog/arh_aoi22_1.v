@@ -11,7 +11,7 @@ module arh_aoi22_1 (Y, A1, A2, B1, B2);
     // cell_rise and cell_fall at 0.3294 ns input transition and 0.0648 pF load
     (A1 => Y) = (0.450723, 0.26495);
     (A2 => Y) = (0.450723, 0.26495);
-    (B1 => Y) = (0.438505, 0.267634);
+    (B1 => Y) = (0.438505, 0.267629);
     (B2 => Y) = (0.459992, 0.26066);
   endspecify
 endmodule

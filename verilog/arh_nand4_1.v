@@ -10,9 +10,9 @@ module arh_nand4_1 (Y, A, B, C, D);
   specify
     // cell_rise and cell_fall at 0.3294 ns input transition and 0.0648 pF load
     (A => Y) = (0.208326, 0.351752);
-    (B => Y) = (0.212975, 0.361083);
-    (C => Y) = (0.215935, 0.357318);
-    (D => Y) = (0.218588, 0.353491);
+    (B => Y) = (0.212968, 0.361084);
+    (C => Y) = (0.215935, 0.357328);
+    (D => Y) = (0.218589, 0.35349);
   endspecify
 endmodule
 `endcelldefine

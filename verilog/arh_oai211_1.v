@@ -11,7 +11,7 @@ module arh_oai211_1 (Y, A1, A2, B1, C1);
     // cell_rise and cell_fall at 0.3294 ns input transition and 0.0648 pF load
     (A1 => Y) = (0.293826, 0.303912);
     (A2 => Y) = (0.282744, 0.312635);
-    (B1 => Y) = (0.21115, 0.312086);
+    (B1 => Y) = (0.211151, 0.312086);
     (C1 => Y) = (0.206016, 0.30804);
   endspecify
 endmodule

@@ -82,9 +82,13 @@ Every drawn cell has Liberty at two corners, named like the kit's own libraries 
 
 arh/characterise.py runs ngspice on the netlist that `signoff extract` writes, which is the netlist that sign-off simulates again, with the kit's models (cornerMOSlv.lib) and the kit's .spiceinit copied into each run folder. Tables are 7 by 7 on the kit's index values: input transition 0.0186 to 2.5074 ns, and load 0.001 to 0.3 pF for the _1 cells or 0.001 to 0.6 pF for arh_inv_2, as for the near kit cell. Delays are taken at 50 % and slews from 20 to 80 %. The input is a straight ramp whose 20 to 80 % time is the index value, and the largest time step is 5 ps. Each cell also gets the input capacitance of every pin (charge over swing, rise and fall), the leakage of every input state (the power of all sources, so the gate leakage of high inputs counts), and rise and fall internal energy per arc (the energy from the supplies, less leakage and, for a rising output, the charge that went into the load).
 
-Each timing table holds the slowest side state of its arc, because the tables carry no `when`. A side state is a setting of the other inputs in which the pin switches the output (three for the B1 arc of arh_aoi22_1, with B2 high and A1 & A2 low). The characteriser first screens every side state at three table points (the smallest, middle and largest transition and load) and sweeps the full table for each state that has the largest delay at some screened point and edge. A state that beats the states already picked by no more than 0.5 % adds no sweep. At every point the table then takes the delay of the slowest swept state, with its slew and energy. For an arc with one side state only the two corner points are run. The internal energy is therefore that of the slowest state, which can exceed the energy of another state. For the B1 arc of arh_aoi21_1 at the slow corner the table gives 15.2 fJ for rise plus fall at the first table point, where sign-off's own ngspice run of the arc found 11.8 fJ (the arcs item arh_aoi21_1/slow_1p08V_125C/energy/Y of `signoff run` on the commit that added the characteriser). Sign-off allows a factor of 1.35 there.
+Each timing table holds the slowest side state of its arc, because the tables carry no `when`. A side state is a setting of the other inputs in which the pin switches the output (three for the B1 arc of arh_aoi22_1, with B2 high and A1 & A2 low). The characteriser first screens every side state at five table points, the four corners of the table and its middle, and then sweeps the full table of each output edge for every state that has the largest delay of that edge at some screened point. A state that beats the states already picked for that edge by no more than 0.5 % adds no sweep. At every point the table then takes the delay of the slowest swept state, with its slew and energy, so a rise table and a fall table can come from different states. An arc with one side state runs only the two points (fastest ramp into the least load, slowest ramp into the largest load) that predict how long its sweep must run.
 
-The runs are spread over the cores by make. Each deck runs in its own folder with one ngspice thread and holds 14 independent copies of the cell, each with its own VDD source and output load. The sweep of one side state is 98 copies (49 points, two edges), sorted by the time each output is expected to need and cut into seven decks of 14, so that a deck of small loads is not held open by a large one. The expected time comes from the screen: the time past the ramp that the output needed to pass 90 % of its swing at the slowest point, and 1.5 slews there for a fast ramp, with a fifth more as margin. A deck in which an output has not passed 90 % by the end is run again with twice the time, at most three times, and the characteriser then stops with an error. It also stops on a missing netlist, an ngspice error or a failed measurement.
+The corners of the table matter. The first screen ran only the smallest, middle and largest point, and the fall tables of the A1 and A2 arcs of arh_aoi22_1 then held the state with B1 high. The state with A2 high and both B inputs low, whose strong pull-up fights a slow input into a small load, is slower there. At the slowest ramp into 1 fF at the typical corner, the committed Liberty of commit 4b63443 gave 0.244 ns and the present one gives 0.299 ns.
+
+The internal energy is that of the slowest state, which can exceed the energy of another state. For the B1 arc of arh_aoi21_1 at the slow corner the table gives 15.1 fJ for rise plus fall at the first table point, where sign-off's own ngspice run of the arc found 11.8 fJ (the arcs item arh_aoi21_1/slow_1p08V_125C/energy/Y of `signoff run` with the five-point screen). Sign-off allows a factor of 1.35 there.
+
+The runs are spread over the cores by make. Each deck runs in its own folder with one ngspice thread and holds about 14 independent copies of the cell, each with its own VDD source and output load. The sweeps of one cell (49 copies for each arc, side state and edge) are sorted by the time each output is expected to need and cut into decks, so that a deck of small loads is not held open by a large one. The expected time comes from the screen: the time past the ramp that the output needed to pass 90 % of its swing at the slowest point, and 1.5 slews there for a fast ramp, with a fifth more as margin. A deck in which an output has not passed 90 % by the end is run again with twice the time, at most three times, and the characteriser then stops with an error. It also stops on a missing netlist, an ngspice error or a failed measurement.
 
 arh/verilog.py writes verilog/NAME.v from the typical Liberty: the function as a continuous assignment and one specify path per input, whose rise and fall delays are the cell_rise and cell_fall entries at the middle point of the table (0.3294 ns and the fourth load). arh/kitcompare.py writes doc/kit_compare.md, which sets each cell beside its near kit cell at that point, reading the kit's figures from its own Liberty with the liberty-parser package.
 
