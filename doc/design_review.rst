@@ -168,3 +168,50 @@ The plan draws every cell symmetric about the VDD rail. A two-finger NAND4 wired
      - Text only, read against the plan's Cell template and Sign-off sections.
 
 The reviewer found no failure in the single-event study (the extracted netlist is the same in both bands with the inner nodes swapped), the LEF (every pin equals its mirror, so SYMMETRY X Y is exact), pin access in flipped rows (7.56 um is 18 pitches of the 0.42 um grid), routing and LVS of blocks whose rows alternate R0 and MX, LVS of the cell (one missing island contact opens the input and ``signoff extract`` names the port), and the template and stacked-drain tests.
+
+Characterisation decks and screen
+---------------------------------
+
+The plan holds one transition row of an arc in each deck and screens side states at the smallest, middle and largest table point. To fit the stage budget the characteriser packs about 14 copies that are expected to end together into each deck, ends a deck once every output is past 90 % of its swing, runs only two points for an arc with one side state, and lets a state within 0.5 % of one already picked add no sweep. That change was given, with the requirements, to a reviewer who had no part in it, after it was built. The reviewer read the plan and the change, not the code, and re-simulated every side state of the seven arcs with more than one state over all 49 points, both edges and both corners, on the extracted netlists (about 35 minutes of processor time), and compared the results with the committed Liberty. Where the screen kept a state, the reviewer's tables matched the committed ones within 0.02 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R7.1
+     - The three-point screen missed the slowest state at the slowest ramp into the least load. On the A1 and A2 arcs of arh_aoi22_1 the fall table held the state with B1 high, 0.2438 ns at the typical corner against 0.2989 ns for the state with A2 high and both B inputs low (18.4 % short; 7.9 % at the slow corner), and its slew came from the faster state. The B1 arc of arh_aoi21_1 was 1.4 % short at the same point. The slower state wins no screened point at the slow corner, and at the typical corner it won the largest point by 0.24 %, under the 0.5 % tie rule.
+     - high
+     - The screen runs the four corners of the table and its middle, and each output edge is swept only for the states that win one of its points. The functions of the screen as built (``screen_winners`` and ``merge_tables`` of ``arh/characterise.py``), applied to the reviewer's full sweep of the seven arcs at both corners, sweep 37 of the 84 pairs of state and edge and leave a largest delay shortfall of 0.23 %, at the near tie of R7.3. That sweep was run outside the repository and is not committed. The committed tables now give 0.2989 ns at the point above.
+     - ``tests/test_characterise.py::test_screened_arc_equals_a_sweep_of_every_state``; the CI run recorded in CI stage times.
+   * - R7.2
+     - The test of the screen ran the B1 arc of arh_aoi22_1, where the screen missed nothing, at the typical corner only and compared delays only, so it passed while R7.1 stood. The issue asks for an arc with at least four side states, and no drawn arc has more than three.
+     - medium
+     - The test now sweeps every pair of side state and edge that the screen left out on the A1 arc of arh_aoi22_1 at both corners and on the B1 arc of arh_aoi21_1 at the typical corner, and compares delays and slews. The four-state case waits for arh_aoi221_1 (nine side states on C1).
+     - The same test, and the row unbuilt:characterise:screen_aoi221_c1 on signoff/pending.
+   * - R7.3
+     - A table takes the slew of the state with the largest delay, even when two states nearly tie. On the B1 arc of arh_aoi21_1 at the slow corner, at the slowest ramp into 1 fF, two states differ by 0.26 % in delay and 27 % in slew (0.292 and 0.371 ns). Sign-off takes the slew of the state that its own run finds slowest, so a tie could be decided the other way.
+     - medium
+     - None yet. A table holds one state's delay and slew at each point, and taking the larger slew of a near tie would fail in the same way whenever sign-off picks the other state. The arcs check of ``signoff run`` passed every delay and slew item it simulated, the largest difference being 0.65 %.
+     - The arcs check of ``signoff run`` in CI.
+   * - R7.4
+     - Internal energy depends on the side state by up to a factor of 1.51 (the A1 arc of arh_aoi22_1 at the typical corner gives 19.7, 24.7 and 29.7 fJ for rise plus fall), and a table's energy comes from its slowest state. A deck also ends once its outputs are past 90 %, which leaves the energy about 4 % under the settled value and a little noisy between decks.
+     - medium
+     - None yet. Sign-off compares the energy within a factor of 1.35, and its largest ratio on the six cells is 1.28 (the B1 arc of arh_aoi21_1 at the slow corner, 15.1 against 11.8 fJ). Running every deck to 98 % of the swing would cost about 70 % more simulated time after each ramp, which the budget does not hold. The library guide names the energy as that of the slowest state.
+     - The arcs check of ``signoff run`` in CI.
+   * - R7.5
+     - Where an output passes 90 % before its ramp ends, the measured time past the ramp is negative, and a margin of 1.2 times that would end the deck earlier, and a rerun with a doubled negative tail earlier still.
+     - low
+     - No change. The characteriser clips the measured time past the ramp at zero before the margin, so every predicted tail is at least 0.03 ns, and doubling a positive tail lengthens the run. The time is counted from the start of the ramp at 0.05 ns, as the deck's end is.
+     - ``tests/test_characterise.py::test_predicted_tails_are_positive``, with an output that passes 90 % 0.448 ns before its ramp ends, and ``test_runs_are_repeated_longer_up_to_the_limit``.
+   * - R7.6
+     - The stage does not hold its budget with twelve cells. Six cells take most of the 10 minutes on 2 cores, the other six add about 19 arcs to 20, and deck time follows the device count (about 48 devices in arh_nand4_2 against 24 in arh_nand4_1). The reviewer put twelve cells at 1,100 to 1,400 s. Packing more copies into a deck gains nothing (28 copies took 7.35 s against 3.78 s for 14), and a perfect end prediction would save at most 19 %.
+     - high
+     - Open. Sweeping each edge on its own (R7.1) cut the swept copies. A cheaper plan, such as sharing the tables of inputs that are exact mirrors in the extracted netlist, or a new split of the CI hour between stages, must come before the other six cells are drawn.
+     - The row open:ci:characterisation_budget on signoff/pending; CI stage times.
+
+The reviewer found no failure in the largest time step and the sharing of a deck (a 14-copy deck with a 5 ps largest step agreed with single copies at 0.2 ps within 0.12 ps on delay and slew at both corners), the leakage (the DC runs of arh_nor4_1 at the slow corner matched the committed values to four digits over all 16 states), the input capacitance (within 4 % between side states), the ramp and thresholds against the kit's Liberty, and the screen of the B1 and B2 arcs of arh_aoi22_1 and the B1 and C1 arcs of arh_oai211_1. The undrawn cells, the screen decks' own stop times, the arcs with one side state and sign-off's own choice of state for slew and energy were not looked at.
