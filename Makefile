@@ -16,7 +16,7 @@ SLOW := build/lib/arh_slow_1p08V_125C.lib
 CHARACTERISER := arh/characterise.py arh/logic.py
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all drawn views deps check test signoff update clean
+.PHONY: all drawn views deps check test test-ngspice signoff update clean
 
 all: views
 
@@ -69,11 +69,16 @@ update: views
 check: views
 	@start=$$(date +%s); $(MAKE) --no-print-directory test; status=$$?; \
 	echo "::: unit tests took $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory test-ngspice; status=$$?; \
+	echo "::: characterisation tests took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "::: sign-off took $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: views
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not ngspice" tests
+
+test-ngspice: views
+	$(PYTHON) -m pytest -q -m ngspice tests
 
 signoff: views
 	signoff run signoff/arh.toml

@@ -314,7 +314,7 @@ class Characteriser:
             leakage_decks.append(Deck(f"{cell}.leakage", cell, "leakage",
                                       [Copy(f"s{i}", "", state) for i, state in enumerate(states)]))
             copies = []
-            for pin in logic.inputs:
+            for pin in (pins or {}).get(cell, logic.inputs):
                 side = logic.side_states(pin)[0]
                 for edge in ("rise", "fall"):
                     copies.append(Copy(f"{pin}.{edge}", pin, side, edge, TRANSITIONS[CAP_TRANSITION], loads(cell)[0]))
@@ -701,7 +701,7 @@ def main(argv=None):
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("output")
     parser.add_argument("cells", nargs="*")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--runs", default=None, help="run folder (default build/char/CORNER)")

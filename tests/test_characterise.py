@@ -200,33 +200,35 @@ def liberty_tables(path, cell, pin):
     return tables
 
 
-@pytest.mark.parametrize("cell, pin, corner", [
-    ("arh_aoi22_1", "A1", "typ_1p20V_25C"),
-    ("arh_aoi22_1", "A1", "slow_1p08V_125C"),
-    ("arh_aoi21_1", "B1", "typ_1p20V_25C"),
+@pytest.mark.ngspice
+@pytest.mark.parametrize("corner, arcs", [
+    ("typ_1p20V_25C", {"arh_aoi22_1": ["A1"], "arh_aoi21_1": ["B1"]}),
+    ("slow_1p08V_125C", {"arh_aoi22_1": ["A1"]}),
 ])
-def test_screened_arc_equals_a_sweep_of_every_state(tmp_path, cell, pin, corner):
+def test_screened_arcs_equal_a_sweep_of_every_state(tmp_path, corner, arcs):
     # the pairs of side state and edge that the screen picks are swept as for the committed Liberty, so sweeping
     # only the pairs it left out completes the full sweep
-    characteriser = C.Characteriser(corner, tmp_path, ROOT / "build" / "extracted", [cell],
-                                    jobs=os.cpu_count() or 1, log=lambda text: None)
-    library = characteriser.characterise(pins={cell: [pin]}, sweep_states="left_out")
-    arc = library[cell]["arcs"][pin]
-    assert len(arc["states"]) == 3
-    screened = liberty_tables(ROOT / "lib" / f"arh_{corner}.lib", cell, pin)
+    characteriser = C.Characteriser(corner, tmp_path, ROOT / "build" / "extracted", list(arcs),
+                                    jobs=len(os.sched_getaffinity(0)), log=lambda text: None)
+    library = characteriser.characterise(pins=arcs, sweep_states="left_out")
     worst, where = 0.0, None
-    for state, table in arc.get("swept_tables", {}).items():
-        for (row, column, output), figures in table.items():
-            delay = screened[f"cell_{output}"][row][column]
-            slew = screened[f"{output}_transition"][row][column]
-            if figures["delay"] > delay:
-                # a full sweep takes the slower state's delay and that state's slew
-                for value, full in ((delay, figures["delay"]), (slew, figures["slew"])):
-                    difference = abs(full - value) / full
-                    if difference > worst:
-                        worst, where = difference, (state, row, column, output)
-    print(f"{cell} {pin} {corner}: swept {arc['winners']}, left out {arc['swept']}, "
-          f"largest difference {worst:.3%} at {where}")
+    for cell, pins in arcs.items():
+        for pin in pins:
+            arc = library[cell]["arcs"][pin]
+            assert len(arc["states"]) == 3
+            screened = liberty_tables(ROOT / "lib" / f"arh_{corner}.lib", cell, pin)
+            for state, table in arc.get("swept_tables", {}).items():
+                for (row, column, output), figures in table.items():
+                    delay = screened[f"cell_{output}"][row][column]
+                    slew = screened[f"{output}_transition"][row][column]
+                    if figures["delay"] > delay:
+                        # a full sweep takes the slower state's delay and that state's slew
+                        for value, full in ((delay, figures["delay"]), (slew, figures["slew"])):
+                            difference = abs(full - value) / full
+                            if difference > worst:
+                                worst, where = difference, (cell, pin, state, row, column, output)
+            print(f"{cell} {pin} {corner}: swept {arc['winners']}, left out {arc['swept']}")
+    print(f"largest difference {worst:.3%} at {where}")
     assert worst <= 0.01, f"the screened table differs from a sweep of every state by {worst:.2%} at {where}"
 
 

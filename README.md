@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` installs the Python packages it needs (requirements.txt) and builds every view of the library under build/: the layout of each cell (GDS), its netlist extracted by `signoff extract`, its LEF abstract, Liberty at typ_1p20V_25C and slow_1p08V_125C from ngspice runs on that netlist, Verilog with specify delays from the Liberty, and the comparison with the kit's cells (doc/kit_compare.md). The characterisation takes most of the time and uses every core (`make JOBS=N` sets the number of parallel ngspice runs). The blocks join this target as they are built. `make check` runs the unit tests (pytest) and then `signoff run signoff/arh.toml`.
+`make` installs the Python packages it needs (requirements.txt) and builds every view of the library under build/: the layout of each cell (GDS), its netlist extracted by `signoff extract`, its LEF abstract, Liberty at typ_1p20V_25C and slow_1p08V_125C from ngspice runs on that netlist, Verilog with specify delays from the Liberty, and the comparison with the kit's cells (doc/kit_compare.md). The characterisation takes most of the time and uses every core (`make JOBS=N` sets the number of parallel ngspice runs). The blocks join this target as they are built. `make check` runs the unit tests (pytest), then the tests that run the characteriser's ngspice decks (pytest marker `ngspice`), and then `signoff run signoff/arh.toml`.
 
 ## Tools
 
