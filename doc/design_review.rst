@@ -53,13 +53,13 @@ The plan of the library was given, with its requirements, to reviewers who had n
      - Characterising every arc at every side state takes 152 decks of 49 copies over two corners. At the measured 15 to 170 s a deck, that is 19 to 62 minutes on 2 cores, far over the budget.
      - high
      - Side states are screened at a few table points, and only the slowest is swept in full (every winner where the points disagree). As built (``arh/characterise.py``, after the review of the change below), the screen runs the four corners and the middle of the table, each output edge is swept only for the states that win one of its points, a state within 0.5 % of one already picked adds no sweep, and an arc with one side state runs only the two points that predict how long its sweep must run. A deck holds about 14 copies that are expected to end at about the same time rather than one transition row, so small loads do not wait for the largest. Each deck runs until every output is past 90 % of its swing, by the screen's prediction, and is run again longer where one is not.
-     - ``tests/test_characterise.py::test_screened_arc_equals_a_sweep_of_every_state`` sweeps the pairs of side state and edge that the screen left out on the A1 arc of arh_aoi22_1 (both corners) and the B1 arc of arh_aoi21_1 (typical), and compares delays and slews with the committed tables against a limit of 1 %. It found no difference. ``test_merge_keeps_the_slowest_state_at_each_point`` and ``test_screen_takes_both_states_when_each_wins_somewhere`` give two made-up states whose slowest changes across the table, in both orders, and ``test_screen_tie_limit`` puts a state 0.4 % and 0.6 % slower. CI stage times records the stage's time on 2 cores. No drawn arc has four side states, so the test on the C1 arc of arh_aoi221_1 (nine) waits for that cell and stands on signoff/pending, and twelve cells will need the stage to get cheaper again (R7.6 below).
+     - ``tests/test_characterise.py::test_screened_arcs_equal_a_sweep_of_every_state`` sweeps the pairs of side state and edge that the screen left out on the A1 arc of arh_aoi22_1 (both corners) and the B1 arc of arh_aoi21_1 (typical), and compares delays and slews with the committed tables against a limit of 1 %. It found no difference. ``test_merge_keeps_the_slowest_state_at_each_point`` and ``test_screen_takes_both_states_when_each_wins_somewhere`` give two made-up states whose slowest changes across the table, in both orders, and ``test_screen_tie_limit`` puts a state 0.4 % and 0.6 % slower. CI stage times records the stage's time on 2 cores. No drawn arc has four side states, so the test on the C1 arc of arh_aoi221_1 (nine) waits for that cell and stands on signoff/pending, and twelve cells will need the stage to get cheaper again (R7.6 below).
      - fixed, tested; the aoi221 case and the twelve-cell budget on signoff/pending
    * - 8
      - The first CI budget came to 55 of 60 minutes before the costs of cases 6 and 7 were counted, with no room left for DRC, LVS, the arcs check and the planted faults.
      - medium
      - The stage budgets add up to 50 minutes on 2 cores, and the measured time of each stage is recorded. A stage over its budget is made cheaper and stays in CI.
-     - .ci/run prints the time of every stage, and CI stage times records them. With the six central cells characterised, the whole run took 763 s on 2 cores: 568 s for characterisation (budget 600 s), 123 s for install and unit tests (budget 180 s) and 65 s for sign-off (budget 600 s). The routed blocks and the single-event study are not built yet.
+     - .ci/run prints the time of every stage, and CI stage times records them. With the six central cells characterised, the whole run took 765 s on 2 cores: 571 s for characterisation and its tests (budget 600 s), 113 s for install and unit tests (budget 180 s) and 72 s for sign-off (budget 600 s). The routed blocks and the single-event study are not built yet.
      - fixed, measured; later stages not built
    * - 9
      - The arh map of the comparator can pick up unhardened kit buffers from port buffering, from Yosys and from the repair steps. They keep the function and route clean, so no row would notice. Kit cells place their drains 0.21 to 0.28 um from their edges, so HR.1 cannot hold beside a kit logic cell.
@@ -101,7 +101,7 @@ The plan of the library was given, with its requirements, to reviewers who had n
      - Characterisation of the probe stopped with "Timestep too small" at a ramp corner, with a largest step of 2 ps and reltol 1e-4.
      - medium
      - The largest step is 5 ps, which moves the smallest delays by less than 1 ps.
-     - Every deck of ``arh/characterise.py`` sets a largest step of 5 ps (``MAX_STEP_PS``) with ngspice's default tolerances, and a deck whose output holds an ngspice error such as "Timestep too small" stops the characterisation (``tests/test_characterise.py::test_bad_ngspice_output_fails``). Both corners of the six central cells ran in CI with no such error (454 decks), and the arcs check of ``signoff run`` found every delay and slew table it simulated within 0.7 % of its own ngspice run (104 delay and slew items).
+     - Every deck of ``arh/characterise.py`` sets a largest step of 5 ps (``MAX_STEP_PS``) with ngspice's default tolerances, and a deck whose output holds an ngspice error such as "Timestep too small" stops the characterisation (``tests/test_characterise.py::test_bad_ngspice_output_fails``). Both corners of the six central cells ran in CI with no such error (458 decks), and the arcs check of ``signoff run`` found every delay and slew table it simulated within 0.7 % of its own ngspice run (104 delay and slew items).
      - fixed, tested
    * - 16
      - In the Metal1-only NAND4 probe the output pin bar fell at x = 3.36 um, halfway between two Metal2 tracks, and had no on-grid via point. Long Metal1 beside the 0.44 um rails also came 0.18 um from them, against 0.22 um of M1.e.
@@ -187,7 +187,7 @@ The plan holds one transition row of an arc in each deck and screens side states
      - The three-point screen missed the slowest state at the slowest ramp into the least load. On the A1 and A2 arcs of arh_aoi22_1 the fall table held the state with B1 high, 0.2438 ns at the typical corner against 0.2989 ns for the state with A2 high and both B inputs low (18.4 % short; 7.9 % at the slow corner), and its slew came from the faster state. The B1 arc of arh_aoi21_1 was 1.4 % short at the same point. The slower state wins no screened point at the slow corner, and at the typical corner it won the largest point by 0.24 %, under the 0.5 % tie rule.
      - high
      - The screen runs the four corners of the table and its middle, and each output edge is swept only for the states that win one of its points. The functions of the screen as built (``screen_winners`` and ``merge_tables`` of ``arh/characterise.py``), applied to the reviewer's full sweep of the seven arcs at both corners, sweep 37 of the 84 pairs of state and edge and leave a largest delay shortfall of 0.23 %, at the near tie of R7.3. That sweep was run outside the repository and is not committed. The committed tables now give 0.2989 ns at the point above.
-     - ``tests/test_characterise.py::test_screened_arc_equals_a_sweep_of_every_state``; the CI run recorded in CI stage times.
+     - ``tests/test_characterise.py::test_screened_arcs_equal_a_sweep_of_every_state``; the CI run recorded in CI stage times.
    * - R7.2
      - The test of the screen ran the B1 arc of arh_aoi22_1, where the screen missed nothing, at the typical corner only and compared delays only, so it passed while R7.1 stood. The issue asks for an arc with at least four side states, and no drawn arc has more than three.
      - medium
