@@ -356,9 +356,8 @@ class Characteriser:
             for deck in decks:
                 for index, copy in enumerate(deck.copies):
                     figures = self.arc_figures(deck, index, library[cell]["leakage"])
-                    row_column = copy.tag.split(".")[1]
-                    key = (int(row_column[0]), int(row_column[1]), figures["output"])
-                    points.setdefault(bits(copy.side), {})[key] = figures
+                    state, row, column = point_of(copy)
+                    points.setdefault(state, {})[(row, column, figures["output"])] = figures
             winners = screen_winners(points)
             sides = {bits(side): side for side in logic.side_states(pin)}
             every = [(state, output) for state in sides for output in ("fall", "rise")]
@@ -377,8 +376,7 @@ class Characteriser:
             leakage = library[deck.cell]["leakage"]
             for index, copy in enumerate(deck.copies):
                 figures = self.arc_figures(deck, index, leakage)
-                row, column = int(copy.tag.split(".")[1][0]), int(copy.tag.split(".")[1][1])
-                state = copy.tag.split(".")[0]
+                state, row, column = point_of(copy)
                 tables.setdefault((deck.cell, copy.pin), {}).setdefault(state, {})[(row, column, figures["output"])] = figures
         for (cell, pin), by_state in tables.items():
             library[cell]["arcs"][pin]["swept_tables"] = by_state
@@ -450,6 +448,12 @@ def sweep(cell, plan, grid):
         decks.append(Deck(f"{cell}.sweep{index}", cell, "sweep", [copy for _, copy in batch],
                           tail_ns=max(end for end, _ in batch) - longest_ramp))
     return decks
+
+
+def point_of(copy):
+    """Side state, row and column of an arc copy, from its tag STATE.RC.EDGE."""
+    state, row_column, _ = copy.tag.split(".")
+    return state, int(row_column[0]), int(row_column[1])
 
 
 def key_of(state):

@@ -21,110 +21,133 @@ FUNCTIONS = {
     "arh_oai22_1": "!((A1|A2)&(B1|B2))",
 }
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!'&*|+^()]))")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'&*|+^()]))")
 
 
 class LogicError(ValueError):
     pass
 
 
-def tokens(text):
-    position = 0
-    found = []
-    text = text.rstrip()
-    while position < len(text):
-        match = TOKEN.match(text, position)
+def tokens(function):
+    position, result = 0, []
+    while position < len(function):
+        if function[position:].strip() == "":
+            break
+        match = TOKEN.match(function, position)
         if not match:
-            raise LogicError(f"cannot read {text[position:]!r} in function {text!r}")
-        found.append(match.group(1) or match.group(2))
+            raise LogicError(f"function {function!r}: unknown token at {function[position:].strip()!r}")
+        name, constant, operator = match.groups()
+        result.append(("pin", name) if name else ("const", constant) if constant else ("op", operator))
         position = match.end()
-    return found
+    if not result:
+        raise LogicError("empty function")
+    return result
+
+
+class FunctionParser:
+    """Liberty precedence: inversion, then XOR, then AND, then OR.
+
+    The tree is ("pin", name), ("const", "0" or "1"), ("~", tree) or (operator, [terms]) with operator & | ^."""
+
+    def __init__(self, function):
+        self.function = function
+        self.items = tokens(function)
+        self.position = 0
+
+    def fail(self, message):
+        raise LogicError(f"function {self.function!r}: {message}")
+
+    def peek(self):
+        return self.items[self.position] if self.position < len(self.items) else (None, None)
+
+    def take(self, *operators):
+        kind, value = self.peek()
+        if kind == "op" and value in operators:
+            self.position += 1
+            return True
+        return False
+
+    def parse(self):
+        tree = self.either()
+        if self.position != len(self.items):
+            kind, value = self.peek()
+            self.fail(f"missing operator before {value!r}" if kind != "op" else f"unexpected {value!r}")
+        return tree
+
+    def chain(self, symbol, operators, operand):
+        terms = [operand()]
+        while self.take(*operators):
+            terms.append(operand())
+        return terms[0] if len(terms) == 1 else (symbol, terms)
+
+    def either(self):
+        return self.chain("|", ("|", "+"), self.both)
+
+    def both(self):
+        return self.chain("&", ("&", "*"), self.exclusive)
+
+    def exclusive(self):
+        return self.chain("^", ("^",), self.inverted)
+
+    def inverted(self):
+        if self.take("!"):
+            return ("~", self.inverted())
+        tree = self.primary()
+        while self.take("'"):
+            tree = ("~", tree)
+        return tree
+
+    def primary(self):
+        kind, value = self.peek()
+        if kind in ("pin", "const"):
+            self.position += 1
+            return (kind, value)
+        if self.take("("):
+            tree = self.either()
+            if not self.take(")"):
+                self.fail("unbalanced parenthesis")
+            return tree
+        self.fail("expression ends early" if kind is None else f"unexpected {value!r}")
+
+
+def pins_of(tree):
+    kind, value = tree
+    if kind == "pin":
+        return {value}
+    if kind == "const":
+        return set()
+    if kind == "~":
+        return pins_of(value)
+    return set().union(*(pins_of(term) for term in value))
 
 
 class Expression:
-    """A Liberty function parsed into nested tuples: ("var", name), ("not", x), ("and"|"or"|"xor", x, y)."""
+    """A Liberty function that can be evaluated on a dict of input values."""
 
     def __init__(self, text):
         self.text = text
-        self.items = tokens(text)
-        self.position = 0
-        self.tree = self.parse_or()
-        if self.position != len(self.items):
-            raise LogicError(f"unexpected {self.items[self.position]!r} in function {text!r}")
-
-    def peek(self):
-        return self.items[self.position] if self.position < len(self.items) else None
-
-    def take(self):
-        item = self.peek()
-        if item is None:
-            raise LogicError(f"function {self.text!r} ends early")
-        self.position += 1
-        return item
-
-    def parse_or(self):
-        tree = self.parse_xor()
-        while self.peek() in ("|", "+"):
-            self.take()
-            tree = ("or", tree, self.parse_xor())
-        return tree
-
-    def parse_xor(self):
-        tree = self.parse_and()
-        while self.peek() == "^":
-            self.take()
-            tree = ("xor", tree, self.parse_and())
-        return tree
-
-    def parse_and(self):
-        tree = self.parse_unary()
-        while self.peek() in ("&", "*"):
-            self.take()
-            tree = ("and", tree, self.parse_unary())
-        return tree
-
-    def parse_unary(self):
-        item = self.take()
-        if item == "!":
-            tree = ("not", self.parse_unary())
-        elif item == "(":
-            tree = self.parse_or()
-            if self.take() != ")":
-                raise LogicError(f"unbalanced parenthesis in function {self.text!r}")
-        elif re.match(r"[A-Za-z_]", item):
-            tree = ("var", item)
-        else:
-            raise LogicError(f"unexpected {item!r} in function {self.text!r}")
-        while self.peek() == "'":
-            self.take()
-            tree = ("not", tree)
-        return tree
+        self.tree = FunctionParser(text).parse()
 
     def variables(self):
-        names = []
-
-        def walk(node):
-            if node[0] == "var":
-                if node[1] not in names:
-                    names.append(node[1])
-            else:
-                for child in node[1:]:
-                    walk(child)
-
-        walk(self.tree)
-        return names
+        return sorted(pins_of(self.tree))
 
     def __call__(self, values):
         def value(node):
-            kind = node[0]
-            if kind == "var":
-                if node[1] not in values:
-                    raise LogicError(f"no value for {node[1]} in function {self.text!r}")
-                return bool(values[node[1]])
-            if kind == "not":
-                return not value(node[1])
-            left, right = value(node[1]), value(node[2])
-            return {"and": left and right, "or": left or right, "xor": left != right}[kind]
+            kind, item = node
+            if kind == "pin":
+                if item not in values:
+                    raise LogicError(f"no value for {item} in function {self.text!r}")
+                return bool(values[item])
+            if kind == "const":
+                return item == "1"
+            if kind == "~":
+                return not value(item)
+            terms = [value(term) for term in item]
+            if kind == "&":
+                return all(terms)
+            if kind == "|":
+                return any(terms)
+            return sum(terms) % 2 == 1
 
         return int(value(self.tree))
 

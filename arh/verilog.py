@@ -8,6 +8,8 @@ from pathlib import Path
 
 from liberty.parser import LibertyParser
 
+from arh.logic import FunctionParser, LogicError, pins_of
+
 GENERATOR = "arh/verilog.py"
 TABLE_SIZE = 7
 # transition 0.3294 ns and the fourth load of the near kit cell's axes
@@ -66,100 +68,6 @@ def read_library(liberty_path, names=None):
 
 # Liberty function to Verilog
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'&*|+^()]))")
-
-
-def tokens(function):
-    position, result = 0, []
-    while position < len(function):
-        if function[position:].strip() == "":
-            break
-        match = TOKEN.match(function, position)
-        if not match:
-            raise VerilogError(f"function {function!r}: unknown token at {function[position:].strip()!r}")
-        name, constant, operator = match.groups()
-        result.append(("pin", name) if name else ("const", constant) if constant else ("op", operator))
-        position = match.end()
-    if not result:
-        raise VerilogError("empty function")
-    return result
-
-
-class FunctionParser:
-    """Liberty precedence: inversion, then XOR, then AND, then OR."""
-
-    def __init__(self, function):
-        self.function = function
-        self.items = tokens(function)
-        self.position = 0
-
-    def fail(self, message):
-        raise VerilogError(f"function {self.function!r}: {message}")
-
-    def peek(self):
-        return self.items[self.position] if self.position < len(self.items) else (None, None)
-
-    def take(self, *operators):
-        kind, value = self.peek()
-        if kind == "op" and value in operators:
-            self.position += 1
-            return True
-        return False
-
-    def parse(self):
-        tree = self.either()
-        if self.position != len(self.items):
-            kind, value = self.peek()
-            self.fail(f"missing operator before {value!r}" if kind != "op" else f"unexpected {value!r}")
-        return tree
-
-    def chain(self, symbol, operators, operand):
-        terms = [operand()]
-        while self.take(*operators):
-            terms.append(operand())
-        return terms[0] if len(terms) == 1 else (symbol, terms)
-
-    def either(self):
-        return self.chain("|", ("|", "+"), self.both)
-
-    def both(self):
-        return self.chain("&", ("&", "*"), self.exclusive)
-
-    def exclusive(self):
-        return self.chain("^", ("^",), self.inverted)
-
-    def inverted(self):
-        if self.take("!"):
-            return ("~", self.inverted())
-        tree = self.primary()
-        while self.take("'"):
-            tree = ("~", tree)
-        return tree
-
-    def primary(self):
-        kind, value = self.peek()
-        if kind in ("pin", "const"):
-            self.position += 1
-            return (kind, value)
-        if self.take("("):
-            tree = self.either()
-            if not self.take(")"):
-                self.fail("unbalanced parenthesis")
-            return tree
-        self.fail("expression ends early" if kind is None else f"unexpected {value!r}")
-
-
-def pins_of(tree):
-    kind, value = tree
-    if kind == "pin":
-        return {value}
-    if kind == "const":
-        return set()
-    if kind == "~":
-        return pins_of(value)
-    return set().union(*(pins_of(term) for term in value))
-
-
 def emit(tree):
     kind, value = tree
     if kind == "pin":
@@ -175,7 +83,10 @@ def emit(tree):
 
 
 def translate(function, inputs):
-    tree = FunctionParser(function).parse()
+    try:
+        tree = FunctionParser(function).parse()
+    except LogicError as error:
+        raise VerilogError(str(error)) from None
     unknown = sorted(pins_of(tree) - set(inputs))
     if unknown:
         raise VerilogError(f"function {function!r} names {', '.join(unknown)}, not an input pin")

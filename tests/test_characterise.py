@@ -28,6 +28,13 @@ def test_oai211_c1_needs_one_a_high():
     assert len(CellLogic("arh_oai211_1").side_states("C1")) == 3
 
 
+def test_xor_binds_before_and_as_in_liberty():
+    expression = Expression("A&B^C")
+    # A & (B ^ C), not (A & B) ^ C, which differs at A = 0, C = 1
+    assert expression({"A": 0, "B": 0, "C": 1}) == 0
+    assert expression({"A": 1, "B": 0, "C": 1}) == 1
+
+
 @pytest.mark.parametrize("text", ["!(A&B", "A B", "A & & B", "A $ B", ""])
 def test_garbled_function_fails(text):
     with pytest.raises(LogicError):
