@@ -84,6 +84,8 @@ Every drawn cell has Liberty at two corners, named like the kit's own libraries 
 | typ_1p20V_25C | tt | 1.20 V | 25 C | lib/arh_typ_1p20V_25C.lib |
 | slow_1p08V_125C | ss | 1.08 V | 125 C | lib/arh_slow_1p08V_125C.lib |
 
+The slow Liberty holds at 125 C only. At 1.08 V the cells can be slower at -40 C than at 125 C, so it does not bound a block that must also work cold.
+
 arh/characterise.py runs ngspice on the netlist that `signoff extract` writes, which is the netlist that sign-off simulates again, with the kit's models (cornerMOSlv.lib) and the kit's .spiceinit copied into each run folder. Tables are 7 by 7 on the kit's index values: input transition 0.0186 to 2.5074 ns, and load 0.001 to 0.3 pF for the _1 cells or 0.001 to 0.6 pF for arh_inv_2, as for the near kit cell. Delays are taken at 50 % and slews from 20 to 80 %. The input is a straight ramp whose 20 to 80 % time is the index value, and the largest time step is 5 ps. Each cell also gets the input capacitance of every pin (charge over swing, rise and fall), the leakage of every input state (the power of all sources, so the gate leakage of high inputs counts), and rise and fall internal energy per arc (the energy from the supplies, less leakage and, for a rising output, the charge that went into the load).
 
 Each timing table holds the slowest side state of its arc, because the tables carry no `when`. A side state is a setting of the other inputs in which the pin switches the output (three for the B1 arc of arh_aoi22_1, with B2 high and A1 & A2 low). The characteriser first screens every side state at five table points, the four corners of the table and its middle, and then sweeps the full table of each output edge for every state that has the largest delay of that edge at some screened point. A state that beats the states already picked for that edge by no more than 0.5 % adds no sweep. At every point the table then takes the delay of the slowest swept state, with its slew and energy, so a rise table and a fall table can come from different states. An arc with one side state runs only the two points (fastest ramp into the least load, slowest ramp into the largest load) that predict how long its sweep must run.
